@@ -12,7 +12,7 @@ ibo1 vdd ibo {ibo}
 ibx1 vdd ibx {ibx}
 
 * hold: P1 static, C1 across, C2 to the reference, the other array sampling through its switches
-xota inp inn op on vcm ibo ibx vdd 0 vdd 0 0 0 0 0 vdd 0 ota
+xota inp inn op on op on nsp nsn vcm ibo ibx vdd 0 vdd 0 0 0 0 0 0 ncmd ncmg vdd 0 ota
 xc1p1 inn op sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 xc1p2 inn op sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 xc1p3 inn op sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
@@ -46,16 +46,15 @@ xsn2 bn vcm sky130_fd_pr__cap_mim_m3_1 w=13.8 l=13.8
 
 * DC only: storage nodes, summing nodes and the CMFB gate held through large inductors, which are silent
 * The servo gains are low, since with the boosted gain a stiffer servo stops the operating point.
-lhsp xota.sp vcm 1e15
-lhsn xota.sn vcm 1e15
+lhsp nsp vcm 1e15
+lhsn nsn vcm 1e15
 einp dp vcm vol='-0.02*v(op,on)'
 einn dn vcm vol='0.02*v(op,on)'
 ldp dp inp 1e15
 ldn dn inn 1e15
-vlink xota.link 0 0
 ecm cs 0 vol='v(ibo) + 2*((v(op)+v(on))/2 - {vcm})'
-lcm cs xota.cmfb 1e15
-rsense xota.sense xota.cmfb 1
+lcm cs ncmg 1e15
+rsense ncmd ncmg 1
 
 * the simulation temperature in kelvin, for kT/C
 bkelvin kelvin 0 v=temper+273.15

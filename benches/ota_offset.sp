@@ -21,7 +21,7 @@ vpre pre 0 pulse({vdd} 0 {start-10n} {tr} {tr} {100*half} {200*half})
 * auto-zeroed OTA
 ibo1 vdd ibo1 {ibo}
 ibx1 vdd ibx1 {ibx}
-xa ap an aop aon vcm ibo1 ibx1 p1 p2 p1e p2e az1 az2 cmi pre vdd 0 ota
+xa ap an aop aon aop aon asp asn vcm ibo1 ibx1 p1 p2 p1e p2e az1 az2 cmi pre 0 acm acm vdd 0 ota
 cap aop 0 50f
 can aon 0 50f
 cip ap vcm 1p
@@ -30,7 +30,7 @@ cin an vcm 1p
 * same OTA without auto-zero
 ibo2 vdd ibo2 {ibo}
 ibx2 vdd ibx2 {ibx}
-xr rp rn rop ron vcm ibo2 ibx2 p1 p2 p1e p2e 0 0 cmi pre vdd 0 ota
+xr rp rn rop ron rop ron rsp rsn vcm ibo2 ibx2 p1 p2 p1e p2e 0 0 cmi pre 0 rcm rcm vdd 0 ota
 crop rop 0 50f
 cron ron 0 50f
 crp rp vcm 1p
@@ -59,7 +59,7 @@ alter @m.xa.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto] = moved_delvto
 alter @m.xr.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto] = moved_delvto
 let moved_mv = (@m.xa.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto] - kit_delvto)*1e3
 print kit_delvto moved_mv
-save aop aon rop ron xa.sp xa.sn @m.xa.xmn1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xa.xmn2.msky130_fd_pr__nfet_01v8_lvt[id]
+save aop aon rop ron asp asn @m.xa.xmn1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xa.xmn2.msky130_fd_pr__nfet_01v8_lvt[id]
 tran $&tstep $&tend 0 $&tstep
 let tm = tend - 1n
 meas tran vap find v(aop) at=tm

@@ -8,7 +8,7 @@ vcm vcm 0 {vcm}
 * hold: P1 static, C1 across, C2 to the reference, other array sampling
 ibo1 vdd ibo1 {ibo}
 ibx1 vdd ibx1 {ibx}
-xhold inp inn ap an vcm ibo1 ibx1 vdd 0 vdd 0 0 0 0 0 vdd 0 ota
+xhold inp inn ap an ap an hsp hsn vcm ibo1 ibx1 vdd 0 vdd 0 0 0 0 0 0 hcmd hcmg vdd 0 ota
 vsp bp ap dc 0 ac {av}
 vsn bn an dc 0 ac {av} 180
 iip 0 bp dc 0 ac {ai}
@@ -40,8 +40,8 @@ ccn bn 0 10f
 
 * storage nodes held at their auto-zero level for DC only
 * Left floating, they take a level set by junction leakage, which at -40 C stops the operating point.
-lhsp xhold.sp vcm 1e15
-lhsn xhold.sn vcm 1e15
+lhsp hsp vcm 1e15
+lhsn hsn vcm 1e15
 
 * summing nodes and sink gates held at DC only, by servos through large inductors
 * Their gains are kept low, since with the boosted gain a stiffer servo stops the operating point.
@@ -50,44 +50,41 @@ einn dn vcm vol='0.02*v(bp,bn)'
 ldp dp inp 1e15
 ldn dn inn 1e15
 
-* cmfb loop cut between the capacitor and gate sides
-* The link inverter's output is forced low so that the probe alone joins sense and cmfb.
-vlink1 xhold.link 0 0
-vsc1 xhold.cmfb xhold.sense dc 0 ac {av}
-ic1 0 xhold.cmfb dc 0 ac {ai}
+* cmfb loop cut between its drive and the sinks' gate
+vsc1 hcmg hcmd dc 0 ac {av}
+ic1 0 hcmg dc 0 ac {ai}
 ecm1 cs1 0 vol='v(ibo1) + 2*((v(bp)+v(bn))/2 - {vcm})'
-lcm1 cs1 xhold.cmfb 1e15
+lcm1 cs1 hcmg 1e15
 
 * auto-zero: inputs tied inside, nulling loop cut at the storage switch
 ibo2 vdd ibo2 {ibo}
 ibx2 vdd ibx2 {ibx}
-xaz zp zn zop zon vcm ibo2 ibx2 vdd 0 0 0 vdd 0 0 0 vdd 0 ota
+xaz zp zn zop zon zop zon zsp zsn vcm ibo2 ibx2 vdd 0 0 0 vdd 0 0 0 0 zcmd zcmg vdd 0 ota
 czp zop 0 50f
 czn zon 0 50f
 * P1E is held low, so the storage switches stay open with the input tie closed,
 * and 1.5 kOhm stands in for the switch.
 rzp zop zap 1.5k
 rzn zon zan 1.5k
-vzp xaz.sp zap dc 0 ac {av}
-vzn xaz.sn zan dc 0 ac {av} 180
-izp 0 xaz.sp dc 0 ac {ai}
-izn 0 xaz.sn dc 0 ac {ai} 180
-vlink2 xaz.link 0 0
-vsc2 xaz.cmfb xaz.sense dc 0 ac {av}
-ic2 0 xaz.cmfb dc 0 ac {ai}
+vzp zsp zap dc 0 ac {av}
+vzn zsn zan dc 0 ac {av} 180
+izp 0 zsp dc 0 ac {ai}
+izn 0 zsn dc 0 ac {ai} 180
+vsc2 zcmg zcmd dc 0 ac {av}
+ic2 0 zcmg dc 0 ac {ai}
 ecm2 cs2 0 vol='v(ibo2) + 2*((v(zop)+v(zon))/2 - {vcm})'
-lcm2 cs2 xaz.cmfb 1e15
+lcm2 cs2 zcmg 1e15
 
 .control
 set num_threads=1
-save ap an bp bn inp inn xhold.sense xhold.cmfb zap zan xaz.sp xaz.sn xaz.sense xaz.cmfb vsp#branch vsn#branch vsc1#branch vzp#branch vzn#branch vsc2#branch
+save ap an bp bn inp inn hcmd hcmg zap zan zsp zsn zcmd zcmg vsp#branch vsn#branch vsc1#branch vzp#branch vzn#branch vsc2#branch
 
 * voltage injection
 ac dec 40 100 2g
 let hvdm = -(v(ap)-v(an))/(v(bp)-v(bn))
-let hvcm = -v(xhold.sense)/v(xhold.cmfb)
-let zvdm = -(v(zap)-v(zan))/(v(xaz.sp)-v(xaz.sn))
-let zvcm = -v(xaz.sense)/v(xaz.cmfb)
+let hvcm = -v(hcmd)/v(hcmg)
+let zvdm = -(v(zap)-v(zan))/(v(zsp)-v(zsn))
+let zvcm = -v(zcmd)/v(zcmg)
 let aol = (v(ap)-v(an))/(v(inp)-v(inn))
 
 * current injection

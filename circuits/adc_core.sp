@@ -10,7 +10,7 @@ xcore VINP VINN VCM VREFP VREFN IBO IBX P1 P2 P1E P2E AZ1 AZ2 CMI PRE
 + B_SAMP1 B_SAMP2 B_HOLD1 B_HOLD2 B_RST1 B_RST2
 + A_UOP A_UON A_LOP A_LON A_CKC A_HI A_LO A_BUSP A_BUSN
 + B_UOP B_UON B_LOP B_LON B_CKC B_HI B_LO B_BUSP B_BUSN
-+ OUTP OUTN VDD VSS core
++ OUTP OUTN OUTP OUTN CMFB CMFB SUMP SUMN SP SN GAP VDD VSS core
 
 * comparators, two per array
 xcau A_BUSP A_BUSN THH THL A_CKC A_UOP A_UON VDD VSS comparator
@@ -20,7 +20,7 @@ xcbl B_BUSP B_BUSN THL THH B_CKC B_LOP B_LON VDD VSS comparator
 
 xth VREFP VREFN VCM ZERO THH THL BUP BUN VDD VSS thresholds
 xbias EN FAST IBO IBX RDY VDD VSS bias
-xclk CLK EN P1 P1E P2 P2E VDD VSS clock_phases
+xclk CLK EN P1 P1E P2 P2E GAP VDD VSS clock_phases
 
 * wire loads (estimate)
 cwp1 P1 VSS 20f

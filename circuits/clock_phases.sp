@@ -1,6 +1,6 @@
 * Non-overlapping phase generator with early edges, cells and RC delays
 
-.subckt clock_phases CLK EN P1 P1E P2 P2E VDD VSS
+.subckt clock_phases CLK EN P1 P1E P2 P2E GAP VDD VSS
 
 * clock input, gated by EN
 * With EN low nothing inside toggles, since the clock nets alone drew about 100 nA at 2 MHz in power-down.
@@ -51,6 +51,11 @@ xheld2 gap2 VSS VSS VDD VDD held2 sky130_fd_sc_hd__inv_1
 xrnov2 P2 nov2 VSS sky130_fd_pr__res_high_po_0p35 l=38
 xcnov2 nov2 VSS sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 xgone2 nov2 VSS VSS VDD VDD gone2_n sky130_fd_sc_hd__inv_1
+
+* non-overlap gaps, from the fall of one late edge until the next phase starts
+* GAP falls one gate after gone1_n or gone2_n, three gates before the next phase edge, so the summing-node
+* tie that it drives is open before either array's hold switches close.
+xgap P1 gone1_n P2 gone2_n VSS VSS VDD VDD GAP sky130_fd_sc_hd__o22ai_1
 
 * wire loads (estimate)
 cwclock clock VSS 3f

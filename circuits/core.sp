@@ -5,10 +5,12 @@
 + B_SAMP1 B_SAMP2 B_HOLD1 B_HOLD2 B_RST1 B_RST2
 + A_UOP A_UON A_LOP A_LON A_CKC A_HI A_LO A_BUSP A_BUSN
 + B_UOP B_UON B_LOP B_LON B_CKC B_HI B_LO B_BUSP B_BUSN
-+ OUTP OUTN VDD VSS
++ OUTP OUTN OAP OAN CMD CMG SUMP SUMN SP SN GAP VDD VSS
 
 * amplifier; each array's p-side summing plate goes to the inverting input
-xota SUMN SUMP OUTP OUTN VCM IBO IBX P1 P2 P1E P2E AZ1 AZ2 CMI PRE VDD VSS ota
+* Its outputs (OAP, OAN) and its CMFB drive (CMD) leave the core apart from the array bus and the sinks' gate
+* (CMG), so that a bench can open each loop; adc_core joins them. The nulling loop senses the bus side.
+xota SUMN SUMP OAP OAN OUTP OUTN SP SN VCM IBO IBX P1 P2 P1E P2E AZ1 AZ2 CMI PRE GAP CMD CMG VDD VSS ota
 
 * array A samples the input in phase 0
 xa VINP VINN OUTP OUTN SUMP SUMN A_BUSP A_BUSN VCM VREFP VREFN P1 P2 P1E P2E

@@ -1,5 +1,5 @@
 * Gain-boosted folded-cascode OTA with switched-capacitor CMFB and offset nulling pair
-.subckt ota INP INN OUTP OUTN VCM IBO IBX P1 P2 P1E P2E AZ1 AZ2 CMI PRE VDD VSS
+.subckt ota INP INN OUTP OUTN AZP AZN SP SN VCM IBO IBX P1 P2 P1E P2E AZ1 AZ2 CMI PRE GAP CMD CMG VDD VSS
 
 * bias from IBO
 * IBO diode and its mirrors, 5 uA per unit at FAST=1, L=2 for matching
@@ -33,10 +33,10 @@ xmsn foldn pb VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 nf=10 ad=23.2 as=23.2 pd=
 * pmos cascodes low-Vt, so that their gate stays inside the booster's output range at ss_cold
 xmpcp OUTP pcp foldp VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=5 ad=23.2 as=23.2 pd=162.9 ps=162.9
 xmncp OUTP ncp sinkp VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmkp sinkp cmfb VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
+xmkp sinkp CMG VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
 xmpcn OUTN pcn foldn VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=5 ad=23.2 as=23.2 pd=162.9 ps=162.9
 xmncn OUTN ncn sinkn VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmkn sinkn cmfb VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
+xmkn sinkn CMG VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
 
 * nmos cascode boosters, one common-source stage a side, about 0.5 uA at FAST=1
 * The wide low-Vt stage sets the sinks at 0.36 to 0.5 V, which keeps them saturated. At the bottom of
@@ -72,8 +72,8 @@ xmfnmb pcn fnx VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 p
 xmxd IBX IBX VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmxr xb IBX VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmxp xb xb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmn1 foldp sp nsp VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn2 foldn sn nsn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn1 foldp SP nsp VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn2 foldn SN nsn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrdeg nsp nsn VSS sky130_fd_pr__res_high_po_0p35 l=21
 xmsxp nsp IBX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 * IBX current returned to foldp so the cascode current does not depend on IBX
@@ -83,13 +83,15 @@ xmsxn nsn IBX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.
 xman foldn xb VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
 
 * storage, 0.6 pF each, bottom plate on VSS
-xcsp sp VSS sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xcsn sn VSS sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcsp SP VSS sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcsn SN VSS sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
 * switch drives
 xgpre PRE VSS VSS VDD VDD pre_b sky130_fd_sc_hd__inv_1
 xglink PRE VSS VSS VDD VDD link sky130_fd_sc_hd__inv_1
-xgtie AZ1 P1 AZ2 P2 VSS VSS VDD VDD tie sky130_fd_sc_hd__a22o_1
+* The inputs are also tied in every non-overlap gap, so that no charge left on the summing nodes by the
+* array that has just held reaches the array that holds next.
+xgtie AZ1 P1 AZ2 P2 GAP VSS VSS VDD VDD tie sky130_fd_sc_hd__a221o_1
 xgtieb tie VSS VSS VDD VDD tie_b sky130_fd_sc_hd__inv_1
 xgsto AZ1 P1E AZ2 P2E PRE VSS VSS VDD VDD store sky130_fd_sc_hd__a221o_1
 xgstob store VSS VSS VDD VDD store_b sky130_fd_sc_hd__inv_1
@@ -109,10 +111,10 @@ xsinn INN tie VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=
 xsinp INN tie_b VCM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * storage switches, about 1.5 kOhm at ss_cold
-xsspn OUTP store sp VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsspp OUTP store_b sp VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xssnn OUTN store sn VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xssnp OUTN store_b sn VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsspn AZP store SP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsspp AZP store_b SP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xssnn AZN store SN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xssnp AZN store_b SN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cmfb, 100 fF sense capacitors and two 50 fF sets that take turns between precharge and sense
 * The link opens during PRE so the sinks stay off while the sense node is preset to its operating charge.
@@ -146,7 +148,7 @@ xsvbnn VCM chgb cbno VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 
 xsvbnp VCM chgb_b cbno VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xskbn sense P1 cbns VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsrbn IBO chgb cbns VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xslink sense link cmfb VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xslink sense link CMD VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsref sense cmtie IBO VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsopn OUTP cmtie VCM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsopp OUTP cmtie_b VCM VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -154,7 +156,7 @@ xsonn OUTN cmtie VCM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 
 xsonp OUTN cmtie_b VCM VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * power-down pulls, minimum size
-xpdk cmfb PRE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdk CMG PRE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdb pb pre_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdc pc pre_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * PMOS booster outputs are preset low, near their working level, so they need not slew at wake-up.
@@ -175,10 +177,10 @@ cw4 tail VSS 2f
 cw5 pb VSS 2f
 cw6 pc VSS 2f
 cw7 ref VSS 2f
-cw8 cmfb VSS 2f
+cw8 CMG VSS 2f
 cw9 sense VSS 2f
-cw10 sp VSS 2f
-cw11 sn VSS 2f
+cw10 SP VSS 2f
+cw11 SN VSS 2f
 cw12 pcp VSS 2f
 cw13 pcn VSS 2f
 cw14 ncp VSS 2f

@@ -153,25 +153,27 @@ def wake_time(results, enable, period, vref=VREF, tolerance=2):
     return good_from + 5 * period - enable
 
 
-def residue_errors(table, period, vdd, vref=VREF):
-    """Residue error of every phase: abs(r_k - (2 r_(k-1) - d_k Vref)) / (2 Vref), with fits per array.
+def residue_phases(table, period, vdd, vref=VREF):
+    """One record per residue phase: (conversion, phase, previous decision, decision, previous residue, error).
 
     Each residue is read 2 ns before the CLK edge that ends its phase, and the decision from the latches of the array
-    that holds it, in the middle of the phase."""
+    that holds it, in the middle of the phase. Phase 1 follows the input sample, whose DAC level is VCM, so its
+    previous decision is 0."""
     time = column(table, "time")
     valid = column(table, "valid")
     out = column(table, "vout")
     vin = column(table, "vin")
     threshold = vdd / 2
     half = period / 2
-    rows = {"a": [], "b": []}
-    errors = []
+    records = []
+    conversion = 0
     for edge in rising_edges(time, valid, threshold):
         start = edge - 6.5 * period
         if start - half < time[0]:
             continue
         end0 = start + 3 * half
         previous = value_at(time, vin, end0)
+        last = 0
         for phase in range(1, 10):
             end = end0 + phase * half
             residue = value_at(time, out, end - 2e-9)
@@ -183,20 +185,38 @@ def residue_errors(table, period, vdd, vref=VREF):
                 raise MeasureError(f"array {array} latches say above +Vref/4 but below -Vref/4 at {middle:.4g} s")
             decision = 1 if hi else (0 if lo else -1)
             error = residue - (2 * previous - decision * vref)
-            errors.append(abs(error) / (2 * vref))
-            rows[array].append((previous, error))
+            records.append((conversion, phase, last, decision, previous, error))
             previous = residue
-    if not errors:
+            last = decision
+        conversion += 1
+    if not records:
         raise MeasureError("no complete conversion in the record")
+    return records
+
+
+def residue_errors(table, period, vdd, vref=VREF):
+    """Worst residue error abs(r_k - (2 r_(k-1) - d_k Vref)) / (2 Vref), and a (constant, gain) fit per array."""
+    records = residue_phases(table, period, vdd, vref)
     fits = {}
-    for array, points in rows.items():
+    for array, parity in (("a", 1), ("b", 0)):
+        points = [(record[4], record[5]) for record in records if record[1] % 2 == parity]
         if len(points) < 2:
             raise MeasureError(f"array {array}: fewer than two residues")
         x = np.array([point[0] for point in points])
         y = np.array([point[1] for point in points])
         slope, constant = np.polyfit(x, y, 1)
         fits[array] = (constant, slope / 2)
-    return max(errors), fits
+    worst = max(abs(record[5]) for record in records) / (2 * vref)
+    return worst, fits
+
+
+def memory_errors(records, vref=VREF):
+    """Worst error among phases after a +1 or -1 decision, and among phases after a 0."""
+    after_dac = [abs(record[5]) for record in records if record[2] != 0]
+    after_zero = [abs(record[5]) for record in records if record[2] == 0]
+    if not after_dac or not after_zero:
+        raise MeasureError("the record needs phases after both kinds of decision")
+    return max(after_dac) / (2 * vref), max(after_zero) / (2 * vref)
 
 
 def main(argv=None):
@@ -231,8 +251,15 @@ def main(argv=None):
             wake = wake_time(results, enable_time(table, vdd), period, vref)
             print(f"wake_us = {wake * 1e6:.4f}")
         else:
+            records = residue_phases(table, period, vdd, vref)
+            for conversion, phase, last, decision, previous, error in records:
+                print(f"# conversion {conversion} phase {phase} after {last:+d} d={decision:+d} "
+                      f"in={previous:+.5f} V err={error / (2 * vref) * 100:+.5f} %")
             worst, fits = residue_errors(table, period, vdd, vref)
+            after_dac, after_zero = memory_errors(records, vref)
             print(f"err_pct = {worst * 100:.5f}")
+            print(f"err_after_dac_pct = {after_dac * 100:.5f}")
+            print(f"err_after_zero_pct = {after_zero * 100:.5f}")
             for array, (constant, slope) in fits.items():
                 print(f"{array}_const_pct = {constant / (2 * vref) * 100:.5f}")
                 print(f"{array}_slope_pct = {slope * 100:.5f}")

@@ -1,0 +1,229 @@
+# SKY130 device and wiring functions for klayout.db; every size is in um and every point is (x, y)
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
+    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20),
+    "polyres": (66, 13), "subcut": (81, 53),
+}
+METALS = ["li", "m1", "m2", "m3", "m4"]
+CUTS = {"li": "mcon", "m1": "via1", "m2": "via2", "m3": "via3"}
+LABELS = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
+
+# pad (x, y) that a metal needs around the cut below it and the cut above it
+PAD_BELOW = {"m1": (0.26, 0.32), "m2": (0.28, 0.32), "m3": (0.5, 0.5), "m4": (0.5, 0.5)}
+PAD_ABOVE = {"li": (0.33, 0.33), "m1": (0.26, 0.32), "m2": (0.28, 0.37), "m3": (0.5, 0.5)}
+CUT_SIZE = {"mcon": 0.17, "via1": 0.15, "via2": 0.2, "via3": 0.2}
+
+# stub and track widths used by the routes of a drawn block
+STUB = 0.28
+TRACK = {"m1": 0.26, "m2": 0.28, "m3": 0.34, "m4": 0.34}
+
+DEVICES = {
+    "nfet_01v8": ("n", False), "nfet_01v8_lvt": ("n", True),
+    "pfet_01v8": ("p", False), "pfet_01v8_lvt": ("p", True),
+}
+
+
+def snap(value):
+    return round(value * 200) / 200
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    """Rectangle on a named layer, corners in um snapped to the 5 nm grid."""
+    index = cell.layout().layer(*LAYERS[layer])
+    x1, x2 = sorted((snap(x1), snap(x2)))
+    y1, y2 = sorted((snap(y1), snap(y2)))
+    cell.shapes(index).insert(db.Box(round(x1 * 1000), round(y1 * 1000), round(x2 * 1000), round(y2 * 1000)))
+    return (x1, y1, x2, y2)
+
+
+def centred(cell, layer, x, y, width, height=None):
+    height = width if height is None else height
+    return box(cell, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def label(cell, metal, x, y, text):
+    """Port label on a metal, read by LVS; the point must lie on that metal in the top cell."""
+    index = cell.layout().layer(*LABELS[metal])
+    cell.shapes(index).insert(db.Text(text, db.Trans(round(snap(x) * 1000), round(snap(y) * 1000))))
+
+
+def wire(cell, metal, x1, y1, x2, y2, width=None):
+    """Straight horizontal or vertical wire between two points, ends extended by half its width."""
+    width = TRACK[metal] if width is None else width
+    half = width / 2
+    if abs(y1 - y2) < 1e-6:
+        return box(cell, metal, min(x1, x2) - half, y1 - half, max(x1, x2) + half, y1 + half)
+    if abs(x1 - x2) < 1e-6:
+        return box(cell, metal, x1 - half, min(y1, y2) - half, x1 + half, max(y1, y2) + half)
+    raise ValueError("wire must be horizontal or vertical")
+
+
+def lwire(cell, metal, x1, y1, x2, y2, width=None, first="x"):
+    """L-shaped wire, along x first then y (or y first); returns the corner."""
+    corner = (x2, y1) if first == "x" else (x1, y2)
+    wire(cell, metal, x1, y1, *corner, width)
+    wire(cell, metal, *corner, x2, y2, width)
+    return corner
+
+
+def via(cell, x, y, lower, upper, cols=1, rows=1):
+    """Via stack from one metal to another (li, m1 .. m4) centred on a point, with a pad on each level."""
+    low, high = METALS.index(lower), METALS.index(upper)
+    for level in range(low, high):
+        cut = CUTS[METALS[level]]
+        size = CUT_SIZE[cut]
+        pitch = size + {"mcon": 0.19, "via1": 0.17, "via2": 0.2, "via3": 0.2}[cut]
+        for i in range(cols):
+            for j in range(rows):
+                centred(cell, cut, x + (i - (cols - 1) / 2) * pitch, y + (j - (rows - 1) / 2) * pitch, size)
+    for level in range(low, high + 1):
+        metal = METALS[level]
+        sizes = ([PAD_BELOW[metal]] if level > low else []) + ([PAD_ABOVE[metal]] if level < high else [])
+        width = max(size[0] for size in sizes) + (cols - 1) * 0.4
+        height = max(size[1] for size in sizes) + (rows - 1) * 0.4
+        centred(cell, metal, x, y, width, height)
+    return (x, y)
+
+
+def _implant(cell, kind, x1, y1, x2, y2, lvt, well):
+    margin = 0.125
+    box(cell, "nsdm" if kind == "n" else "psdm", x1 - margin, y1 - margin, x2 + margin, y2 + margin)
+    if lvt:
+        box(cell, "lvtn", x1 - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
+    if kind == "p" and well:
+        box(cell, "nwell", x1 - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
+
+
+def _sd_column(cell, xc, y, w):
+    """Contacts from a source or drain strip to met1; returns the via1 point at its middle."""
+    yc = y + w / 2
+    count = max(1, int((w - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
+    span = (count - 1) * 0.34
+    for i in range(count):
+        centred(cell, "licon", xc, yc - span / 2 + i * 0.34, 0.17)
+    box(cell, "li", xc - 0.085, yc - span / 2 - 0.165, xc + 0.085, yc + span / 2 + 0.165)
+    mcount = max(1, int(span / 0.36 + 1e-6) + 1)
+    mspan = (mcount - 1) * 0.36
+    for i in range(mcount):
+        centred(cell, "mcon", xc, yc - mspan / 2 + i * 0.36, 0.17)
+    height = max(mspan + 0.17 + 0.12, 0.34)
+    box(cell, "m1", xc - 0.13, yc - height / 2, xc + 0.13, yc + height / 2)
+    return (snap(xc), snap(yc))
+
+
+def _gate_head(cell, xc, y1, y2):
+    """Poly head with its contact up to a met1 pad; returns the pad centre."""
+    yc = (y1 + y2) / 2
+    centred(cell, "licon", xc, yc, 0.17)
+    centred(cell, "npc", xc, yc, 0.37)
+    centred(cell, "li", xc, yc, 0.33)
+    centred(cell, "mcon", xc, yc, 0.17)
+    centred(cell, "m1", xc, yc, 0.32)
+    return (snap(xc), snap(yc))
+
+
+def fingers(cell, x, y, device, w, l, gates, nets, split=None, well=True):
+    """Row of gate fingers on one diffusion: gates[i] names finger i, nets[i] the strip left of it.
+
+    (x, y) is the lower left corner of the diffusion, w the width of one finger. Gates are
+    contacted below the diffusion, in one strap with its contact left of the row when every
+    finger has the same gate net, else each finger on its own. Returns {net: [(x, y), ...]} of
+    met1 points that take a via1, and "box" with the outline of the device.
+    """
+    kind, lvt = DEVICES[device]
+    if len(nets) != len(gates) + 1:
+        raise ValueError("a row of n fingers has n + 1 source and drain strips")
+    if split is None:
+        split = len(set(gates)) > 1
+    sd = 0.34 if not split else max(0.34, snap(0.84 - l))
+    pitch = l + sd
+    length = len(gates) * pitch + sd
+    terminals = {}
+
+    box(cell, "diff", x, y, x + length, y + w)
+    for i, net in enumerate(nets):
+        terminals.setdefault(net, []).append(_sd_column(cell, x + i * pitch + sd / 2, y, w))
+
+    head = (y - 0.53, y - 0.2)
+    for i, net in enumerate(gates):
+        gx = x + sd + i * pitch
+        box(cell, "poly", gx, y - 0.2 if not split else head[0], gx + l, y + w + 0.13)
+        if split:
+            width = max(l, 0.33)
+            box(cell, "poly", gx + l / 2 - width / 2, head[0], gx + l / 2 + width / 2, head[1])
+            terminals.setdefault(net, []).append(_gate_head(cell, gx + l / 2, *head))
+    if split:
+        box(cell, "npc", x + sd - 0.2, head[0] - 0.02, x + length - sd + 0.2, head[1] + 0.02)
+    else:
+        contact = x - 0.275
+        box(cell, "poly", contact - 0.165, head[0], x + length - sd, head[1])
+        terminals.setdefault(gates[0], []).append(_gate_head(cell, contact, *head))
+
+    left = x - (0.44 if not split else 0)
+    _implant(cell, kind, x, y, x + length, y + w, lvt, well)
+    terminals["box"] = (snap(left - 0.3), snap(y - 0.6), snap(x + length + 0.3), snap(y + w + 0.3))
+    return terminals
+
+
+def mos(cell, x, y, device, w, l, nf=1, well=True):
+    """MOSFET of total width w in nf fingers, source first; returns {"d", "g", "s": [(x, y)], "box"}."""
+    finger = snap(w / nf)
+    nets = ["s" if i % 2 == 0 else "d" for i in range(nf + 1)]
+    found = fingers(cell, x, y, device, finger, l, ["g"] * nf, nets, well=well)
+    return {"d": found["d"], "g": found["g"], "s": found["s"], "box": found["box"]}
+
+
+def tap(cell, x, y, kind, length, height=0.41, well=True):
+    """Substrate (kind "p") or n-well (kind "n") tap strip from its lower left corner, with met1 on top.
+
+    Returns the met1 rectangle (x1, y1, x2, y2).
+    """
+    box(cell, "tap", x, y, x + length, y + height)
+    horizontal = length >= height
+    run = length if horizontal else height
+    count = max(1, int((run - 0.24 - 0.17) / 0.34 + 1e-6) + 1)
+    span = (count - 1) * 0.34
+    mid = (x + length / 2, y + height / 2)
+    for i in range(count):
+        offset = -span / 2 + i * 0.34
+        if horizontal:
+            centred(cell, "licon", mid[0] + offset, mid[1], 0.17)
+        else:
+            centred(cell, "licon", mid[0], mid[1] + offset, 0.17)
+    mcount = max(1, int((run - 0.24 - 0.17) / 0.38 + 1e-6) + 1)
+    mspan = (mcount - 1) * 0.38
+    for i in range(mcount):
+        offset = -mspan / 2 + i * 0.38
+        if horizontal:
+            centred(cell, "mcon", mid[0] + offset, mid[1], 0.17)
+        else:
+            centred(cell, "mcon", mid[0], mid[1] + offset, 0.17)
+    if horizontal:
+        box(cell, "li", mid[0] - span / 2 - 0.165, mid[1] - 0.085, mid[0] + span / 2 + 0.165, mid[1] + 0.085)
+        metal = box(cell, "m1", mid[0] - mspan / 2 - 0.145, mid[1] - 0.145, mid[0] + mspan / 2 + 0.145, mid[1] + 0.145)
+    else:
+        box(cell, "li", mid[0] - 0.085, mid[1] - span / 2 - 0.165, mid[0] + 0.085, mid[1] + span / 2 + 0.165)
+        metal = box(cell, "m1", mid[0] - 0.145, mid[1] - mspan / 2 - 0.145, mid[0] + 0.145, mid[1] + mspan / 2 + 0.145)
+    box(cell, "nsdm" if kind == "n" else "psdm", x - 0.125, y - 0.125, x + length + 0.125, y + height + 0.125)
+    if kind == "n" and well:
+        box(cell, "nwell", x - 0.18, y - 0.18, x + length + 0.18, y + height + 0.18)
+    return metal
+
+
+def guard_ring(cell, x1, y1, x2, y2, kind, width=0.41, well=True):
+    """Tap ring whose inner edge is the rectangle given; returns the four met1 sides."""
+    sides = [
+        tap(cell, x1 - width, y1 - width, kind, x2 - x1 + 2 * width, width, well=False),
+        tap(cell, x1 - width, y2, kind, x2 - x1 + 2 * width, width, well=False),
+        tap(cell, x1 - width, y1, kind, width, y2 - y1, well=False),
+        tap(cell, x2, y1, kind, width, y2 - y1, well=False),
+    ]
+    for side in sides:
+        box(cell, "m1", *side)
+    if kind == "n" and well:
+        box(cell, "nwell", x1 - width - 0.18, y1 - width - 0.18, x2 + width + 0.18, y2 + width + 0.18)
+    return sides

@@ -227,3 +227,93 @@ def guard_ring(cell, x1, y1, x2, y2, kind, width=0.41, well=True):
     if kind == "n" and well:
         box(cell, "nwell", x1 - width - 0.18, y1 - width - 0.18, x2 + width + 0.18, y2 + width + 0.18)
     return sides
+
+
+def mim(cell, x, y, w, l, pitch=0.8, tab="left"):
+    """cap_mim_m3_1 with its capm from (x, y), w by l; returns {"top": m4 point, "bottom": m3 point, "box"}.
+
+    The met3 bottom plate reaches 1.2 um past the capm on the side named by tab for its own
+    via3, and the met4 top plate equals the capm.
+    """
+    box(cell, "capm", x, y, x + w, y + l)
+    if tab == "left":
+        plate = box(cell, "m3", x - 1.2, y - 0.14, x + w + 0.14, y + l + 0.14)
+        bottom = x - 0.75
+    else:
+        plate = box(cell, "m3", x - 0.14, y - 0.14, x + w + 1.2, y + l + 0.14)
+        bottom = x + w + 0.75
+    box(cell, "m4", x, y, x + w, y + l)
+    columns = max(1, int((w - 0.48) / pitch) + 1)
+    rows = max(1, int((l - 0.48) / pitch) + 1)
+    x0 = x + w / 2 - (columns - 1) * pitch / 2
+    y0 = y + l / 2 - (rows - 1) * pitch / 2
+    for i in range(columns):
+        for j in range(rows):
+            centred(cell, "via3", x0 + i * pitch, y0 + j * pitch, 0.2)
+    return {"top": (snap(x + w / 2), snap(y + l / 2)), "bottom": (snap(bottom), snap(y + l / 2)),
+            "box": plate}
+
+
+def res_high_po(cell, x, y, l, w=0.35):
+    """sky130_fd_pr__res_high_po of body length l from its left end at (x, y), along x; returns {"a", "b", "box"}.
+
+    Each end is a 2.16 um head holding a 0.19 by 2 um contact, and the resistor marker spans
+    exactly l between the two contacts, which is the length that extraction reports.
+    """
+    body = (x + 2.08, x + 2.08 + l)
+    box(cell, "poly", x, y, body[1] + 2.08, y + w)
+    box(cell, "polyres", *body[:1], y, body[1], y + w)
+    terminals = {}
+    for name, start in (("a", x + 0.08), ("b", body[1])):
+        box(cell, "licon", start, y + (w - 0.19) / 2, start + 2.0, y + (w + 0.19) / 2)
+        box(cell, "li", start - 0.08, y, start + 2.08, y + w)
+        for i in range(4):
+            centred(cell, "mcon", start + 0.315 + i * 0.455, y + w / 2, 0.17)
+        box(cell, "m1", start - 0.02, y + w / 2 - 0.145, start + 2.02, y + w / 2 + 0.145)
+        terminals[name] = (snap(start + 1.0), snap(y + w / 2))
+    height = max(w + 0.4, 1.27)
+    outline = (x - 0.2, y + w / 2 - height / 2, body[1] + 2.28, y + w / 2 + height / 2)
+    box(cell, "rpm", *outline)
+    box(cell, "psdm", *outline)
+    box(cell, "npc", x - 0.095, y - 0.095, body[1] + 2.175, y + w + 0.095)
+    terminals["box"] = outline
+    return terminals
+
+
+def stdcell(cell, x, y, name, library=None):
+    """Kit cell of sky130_fd_sc_hd placed with its origin at (x, y); returns {pin: (x, y)} of met1 pads.
+
+    Every signal pin gets an mcon and a met1 pad on the pin square nearest mid-height, and a
+    pad next to a rail is moved off it by 45 nm. "width" is the cell's width on the 0.46 um site grid.
+    """
+    layout = cell.layout()
+    kit = layout.cell(name)
+    if kit is None:
+        source = db.Layout()
+        source.read(library or _kit_gds())
+        kit = layout.create_cell(name)
+        kit.copy_tree(source.cell(name))
+    cell.insert(db.CellInstArray(kit.cell_index(), db.Trans(round(snap(x) * 1000), round(snap(y) * 1000))))
+    pins = {}
+    names = {}
+    for shape in kit.shapes(layout.find_layer(67, 5)).each():
+        if shape.is_text():
+            names.setdefault(shape.text.string, []).append((shape.text.x / 1000, shape.text.y / 1000))
+    for pin, spots in names.items():
+        if pin in ("VGND", "VPWR"):
+            continue
+        spots = [spot for spot in spots if 0.54 <= spot[1] <= 2.18] or spots
+        cx, cy = min(spots, key=lambda spot: abs(spot[1] - 1.19))
+        centred(cell, "mcon", x + cx, y + cy, 0.17)
+        shift = 0.045 if cy < 0.54 else -0.045 if cy > 2.18 else 0
+        centred(cell, "m1", x + cx, y + cy + shift, 0.29, 0.32)
+        pins[pin] = (snap(x + cx), snap(y + cy + shift))
+    pins["width"] = snap((kit.bbox().width() - 380) / 1000)
+    pins["VGND"] = (snap(x + 0.23), snap(y))
+    pins["VPWR"] = (snap(x + 0.23), snap(y + 2.72))
+    return pins
+
+
+def _kit_gds():
+    import os
+    return os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")

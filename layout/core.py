@@ -5,6 +5,9 @@ import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import devices  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                          "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
@@ -233,6 +236,415 @@ def draw_cap_block(pen):
 
 
 # ---------------------------------------------------------------------------
+# transmission-gate chains
+
+# A chain is a row of series NMOS fingers and a matching row of PMOS fingers, both turned so that
+# the source and drain strips run along x. Strip i of both rows sits at the same y and one met1
+# bridge across the gap makes each strip one net. NMOS gates are contacted on the left, PMOS
+# gates on the right.
+CHAIN_GAP = 0.8
+CHAIN_PITCH = 0.84
+
+
+def chain_strip_y(top, index):
+    return top - 0.345 - CHAIN_PITCH * index
+
+
+def chain_gate_y(top, index):
+    return top - 0.765 - CHAIN_PITCH * index
+
+
+def chain_bottom(top, count):
+    return top - 0.69 - CHAIN_PITCH * count
+
+
+def draw_chain(layout, parent, name, gap_x, top, width, strips, n_gates, p_gates):
+    """Draws one chain with its gap centred on gap_x; returns the head points of every gate."""
+    pen = Pen(layout, parent)
+    for kind, gates, device, length in (("n", n_gates, "nfet_01v8_lvt", 0.15), ("p", p_gates, "pfet_01v8_lvt", 0.35)):
+        child = layout.create_cell(name + "_" + kind)
+        devices.fingers(child, 0, 0, device, width, length, list(gates), list(strips), split=True, well=False)
+        if kind == "n":
+            pen.place(child, gap_x - CHAIN_GAP / 2 - width, top, rotation=3)
+        else:
+            pen.place(child, gap_x + CHAIN_GAP / 2 + width, top - 0.1, mirror=True, rotation=3)
+    heads = {"n": [], "p": []}
+    for index in range(len(n_gates)):
+        y = chain_gate_y(top, index)
+        heads["n"].append((n_gates[index], gap_x - CHAIN_GAP / 2 - width - 0.365, y))
+        heads["p"].append((p_gates[index], gap_x + CHAIN_GAP / 2 + width + 0.365, y))
+    for index in range(len(strips)):
+        y = chain_strip_y(top, index)
+        pen.box("met1", gap_x - CHAIN_GAP / 2 - 0.5, y - 0.13, gap_x + CHAIN_GAP / 2 + 0.5, y + 0.13)
+    return heads
+
+
+def strip_via(pen, x, y, top_metal="met2"):
+    """Via from a chain strip (met1) up to a vertical line."""
+    order = ["met1", "met2", "met3", "met4"]
+    pen.centred("met1", x, y, 0.32, 0.26)
+    for level in range(order.index(top_metal)):
+        lower, upper = order[level], order[level + 1]
+        pen.cut({"met1": "via1", "met2": "via2", "met3": "via3"}[lower], x, y)
+        size = {"met2": (0.28, 0.37), "met3": (0.5, 0.5), "met4": (0.5, 0.5)}[upper]
+        pen.centred(upper, x, y, *size)
+
+
+def jumper(pen, head_x, head_y, track_x):
+    """met1 from a gate head to a met2 control track, with the via at the track."""
+    pen.box("met1", min(head_x, track_x) - 0.16, head_y - 0.13, max(head_x, track_x) + 0.16, head_y + 0.13)
+    pen.cut("via1", track_x, head_y)
+    pen.centred("met2", track_x, head_y, 0.28, 0.32)
+
+
+# ---------------------------------------------------------------------------
+# one capacitor array
+
+ROW_NETS = ["INP", "OUTP", "BUSP", "B2P", "B1P", "VREFP", "VCM", "VREFN", "B1N", "B2N", "BUSN", "OUTN", "INN"]
+LINE_X = dict(zip(ROW_NETS, [24.8, 25.6, 26.4, 27.2, 28.7, 29.35, 30.0, 30.65, 31.3, 32.8, 33.6, 34.4, 35.2]))
+PASS_DOWN = ["INP", "BUSP", "VREFP", "VCM", "VREFN", "BUSN", "INN"]
+SWITCH_GAP_X = 30.0
+
+# (top, width, strips, NMOS gates, PMOS gates)
+CHAINS = [
+    (-9.4, 8, ["INP", "BUSP", "OUTP"], ["INSEL", "INSELB"], ["INSELB", "INSEL"]),
+    (-12.6, 6, ["OUTP", "B1P", "BUSP", "B2P", "VREFP", "B2N", "BUSN", "B1N", "OUTN"],
+     ["HLD", "SIG", "SIG", "DP", "DN", "SIG", "SIG", "HLD"],
+     ["HLDB", "SIGB", "SIGB", "DPB", "DNB", "SIGB", "SIGB", "HLDB"]),
+    (-20.8, 2, ["B1P", "VCM", "B1N"], ["RSTQ", "RSTQ"], ["RSTB", "RSTB"]),
+    (-23.97, 6, ["VCM", "B2P", "VREFN", "B2N", "VCM"], ["DM", "DN", "DP", "DM"], ["DMB", "DNB", "DPB", "DMB"]),
+    (-28.82, 8, ["OUTN", "BUSN", "INN"], ["INSELB", "INSEL"], ["INSEL", "INSELB"]),
+]
+N_TRACKS = ["HLD", "SIG", "DP", "DN", "DM", "RSTQ", "INSEL", "INSELB"]
+P_TRACKS = ["HLDB", "SIGB", "DPB", "DNB", "DMB", "RSTB", "INSELB", "INSEL"]
+N_TRACK_X = {net: 20.5 - 0.6 * k for k, net in enumerate(N_TRACKS)}
+P_TRACK_X = {net: 39.5 + 0.6 * k for k, net in enumerate(P_TRACKS)}
+SWITCH_TOP, SWITCH_BOTTOM = -8.4, -32.3
+
+# top-plate chain right of the block, centred on its middle row gap
+TOP_GAP_X = 67.4
+TOP_CHAIN = (26.475, 6, ["SUMP", "TP", "VCM", "TN", "SUMN"], ["HLD", "TOP", "TOP", "HLD"], ["HLDB", "TOPB", "TOPB", "HLDB"])
+TOP_N_TRACK_X = {"HLD": 59.2, "TOP": 59.8}
+TOP_P_TRACK_X = {"HLDB": 75.2, "TOPB": 75.8}
+VCM_RISER_X = 76.4
+VDD_X = 77.6
+VSS_X = -3.5
+EDGE_RIGHT = 79.0
+
+TRACK_Y = {"B1P": -2.6, "B2P": -3.4, "B2N": -4.2, "B1N": -5.0, "VCM": -5.8, "OUTP": -6.6, "OUTN": -7.4}
+
+# logic, in row order: (instance, kit cell, {pin: net})
+LOGIC = [
+    ("xgrst", "a221o_1", {"A1": "P1", "A2": "RST1", "B1": "P2", "B2": "RST2", "C1": "PRE", "X": "RSTQ"}),
+    ("xgsig", "a22o_1", {"A1": "P1", "A2": "SAMP1", "B1": "P2", "B2": "SAMP2", "X": "SIG"}),
+    ("xgtop", "a221o_1", {"A1": "P1E", "A2": "SAMP1", "B1": "P2E", "B2": "SAMP2", "C1": "RSTQ", "X": "TOP"}),
+    ("xghld", "a22o_1", {"A1": "P1", "A2": "HOLD1", "B1": "P2", "B2": "HOLD2", "X": "HLD"}),
+    ("xgck", "a22o_1", {"A1": "P1E", "A2": "SAMP1", "B1": "P2E", "B2": "SAMP2", "X": "CKS"}),
+    ("xck1", "dlygate4sd3_1", {"A": "CKS", "X": "CKD1"}),
+    ("xck2", "dlygate4sd3_1", {"A": "CKD1", "X": "CKD2"}),
+    ("xck3", "clkinv_2", {"A": "CKD2", "Y": "CKC"}),
+    ("xhl1", "nand2_1", {"A": "UOP", "B": "HB", "Y": "H"}),
+    ("xhl2", "nand2_1", {"A": "UON", "B": "H", "Y": "HB"}),
+    ("xll1", "nand2_1", {"A": "LOP", "B": "LB", "Y": "L"}),
+    ("xll2", "nand2_1", {"A": "LON", "B": "L", "Y": "LB"}),
+    ("xhib", "buf_1", {"A": "H", "X": "HI"}),
+    ("xlob", "buf_1", {"A": "L", "X": "LO"}),
+    ("xgdp", "and2_1", {"A": "HLD", "B": "H", "X": "DP"}),
+    ("xgdn", "and2_1", {"A": "HLD", "B": "LB", "X": "DN"}),
+    ("xgdm", "a31o_1", {"A1": "HLD", "A2": "HB", "A3": "L", "B1": "RSTQ", "X": "DM"}),
+    ("xisel", "inv_1", {"A": "INSEL", "Y": "INSELB"}),
+    ("xisig", "inv_1", {"A": "SIG", "Y": "SIGB"}),
+    ("xitop", "inv_1", {"A": "TOP", "Y": "TOPB"}),
+    ("xihld", "inv_1", {"A": "HLD", "Y": "HLDB"}),
+    ("xirst", "inv_1", {"A": "RSTQ", "Y": "RSTB"}),
+    ("xidp", "inv_1", {"A": "DP", "Y": "DPB"}),
+    ("xidn", "inv_1", {"A": "DN", "Y": "DNB"}),
+    ("xidm", "inv_1", {"A": "DM", "Y": "DMB"}),
+]
+# nets that leave the array at its lower edge, besides the pass-through lines
+BOTTOM_PORTS = ["P1", "P2", "P1E", "P2E", "SAMP1", "SAMP2", "HOLD1", "HOLD2", "RST1", "RST2", "PRE",
+                "UOP", "UON", "LOP", "LON", "INSEL", "CKC", "HI", "LO"]
+ROW_Y = -52.0          # origin of the logic row; VPWR is on top
+ROW_START = -2.76
+SITE = 0.46
+TRACK_PITCH = 0.7
+
+
+def kit_pins(layout, name):
+    """Pin name to the (x, y) offset where an mcon fits on the pin's li1, nearest mid-height."""
+    cell = layout.cell("sky130_fd_sc_hd__" + name)
+    li = db.Region(cell.begin_shapes_rec(layout.find_layer(67, 20)))
+    pins = {}
+    for shape in cell.shapes(layout.find_layer(67, 5)).each():
+        if not shape.is_text():
+            continue
+        pin, x = shape.text.string, shape.text.x
+        best = pins.get(pin)
+        # the met1 pad must stay 0.14 um off both rails
+        for step in range(0, 33):
+            y = 540 + step * 50
+            cut = db.Region(db.Box(x - 85, y - 85, x + 85, y + 85))
+            if (cut - li).is_empty():
+                score = abs(y - 1190)
+                if best is None or score < best[2]:
+                    best = (x / 1000, y / 1000, score)
+        if best is not None:
+            pins[pin] = best
+    width = (cell.bbox().width() - 380) / 1000
+    return {pin: (x, y) for pin, (x, y, _) in pins.items()}, width
+
+
+def load_kit(layout, names):
+    source = db.Layout()
+    source.read(KIT_CELLS)
+    for name in names:
+        full = "sky130_fd_sc_hd__" + name
+        if layout.cell(full) is None:
+            layout.create_cell(full).copy_tree(source.cell(full))
+
+
+def place_logic(layout, blocked):
+    """Places the logic row on the site grid, skipping any x where a pin would meet a line from above."""
+    load_kit(layout, {entry[1] for entry in LOGIC} | {"tapvpwrvgnd_1", "fill_1"})
+    placed, pins = [], []
+    x = ROW_START
+    since_tap = 99.0
+    for instance, kind, nets in LOGIC:
+        offsets, width = kit_pins(layout, kind)
+        while True:
+            if since_tap > 8.0:
+                placed.append(("tapvpwrvgnd_1", x))
+                x += SITE
+                since_tap = 0.0
+                continue
+            clear = all(abs(x + offsets[pin][0] - line) > 0.5 for pin in nets for line in blocked)
+            if clear:
+                break
+            placed.append(("fill_1", x))
+            x += SITE
+            since_tap += SITE
+        placed.append((kind, x))
+        for pin, net in nets.items():
+            pins.append((net, x + offsets[pin][0], ROW_Y + offsets[pin][1], instance + "/" + pin))
+        x += width
+        since_tap += width
+    placed.append(("tapvpwrvgnd_1", x))
+    x += SITE
+    return placed, pins, x
+
+
+def assign_tracks(spans, first_y, step):
+    """Left-edge packing: nets whose x spans do not overlap share a track. Returns {net: y}."""
+    tracks, result = [], {}
+    for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
+        for index, end in enumerate(tracks):
+            if low > end + 0.9:
+                tracks[index] = high
+                result[net] = first_y + step * index
+                break
+        else:
+            tracks.append(high)
+            result[net] = first_y + step * (len(tracks) - 1)
+    return result
+
+
+def stub(pen, x, y_from, y_to, via_at_end=True):
+    """met2 stub from a kit cell pin (y_from) to a met3 track (via2 at y_to)."""
+    pen.cut("mcon", x, y_from)
+    pen.centred("met1", x, y_from, 0.26, 0.32)
+    pen.cut("via1", x, y_from)
+    pen.centred("met2", x, y_from, 0.28, 0.32)
+    low, high = min(y_from, y_to), max(y_from, y_to)
+    pen.box("met2", x - 0.14, low - 0.185, x + 0.14, high + 0.185)
+    if via_at_end:
+        pen.cut("via2", x, y_to)
+
+
+def draw_cap_array(layout, name="cap_array"):
+    """One array: capacitor block, switches, logic and their routes. Returns the cell and its port points."""
+    cell = layout.create_cell(name)
+    pen = Pen(layout, cell)
+    ports = {}
+    block = draw_cap_block(pen)
+    ring_left, ring_bottom, ring_right, _ = block["dummy_ring"]
+
+    # switches
+    heads = {"n": [], "p": []}
+    strips = {}
+    for index, (top, width, nets, n_gates, p_gates) in enumerate(CHAINS):
+        found = draw_chain(layout, cell, "%s_switch%d" % (name, index), SWITCH_GAP_X, top, width, nets, n_gates, p_gates)
+        heads["n"] += found["n"]
+        heads["p"] += found["p"]
+        for k, net in enumerate(nets):
+            strips.setdefault(net, []).append(chain_strip_y(top, k))
+    for net, head_x, head_y in heads["n"]:
+        jumper(pen, head_x, head_y, N_TRACK_X[net])
+    for net, head_x, head_y in heads["p"]:
+        jumper(pen, head_x, head_y, P_TRACK_X[net])
+    gate_span = {}
+    for side, tracks in (("n", N_TRACK_X), ("p", P_TRACK_X)):
+        for net, x in tracks.items():
+            ys = [y for gate, _, y in heads[side] if gate == net]
+            gate_span[(side, net)] = (x, min(ys), max(ys))
+
+    # source and drain lines over the switches
+    row_bottom = ROW_Y - 0.24
+    for net, x in LINE_X.items():
+        for y in strips[net]:
+            strip_via(pen, x, y)
+        low, high = min(strips[net]), max(strips[net])
+        if net in TRACK_Y:
+            high = TRACK_Y[net]
+        if net in PASS_DOWN:
+            low = None
+        ports[net] = (x, low, high)
+
+    # taps of the switches, VSS to the left and VDD to the right
+    nwell_bottom = chain_bottom(CHAINS[-1][0], 2) - 1.2
+    pen.box("nwell", SWITCH_GAP_X + 0.22, nwell_bottom, SWITCH_GAP_X + 8.6, SWITCH_TOP + 0.2)
+    for tap_y in (SWITCH_TOP - 0.41, nwell_bottom + 0.4):
+        metal = devices.tap(cell, 21.6, tap_y, "p", 7.6)
+        pen.box("met1", VSS_X - 0.3, metal[1], metal[2], metal[3])
+        metal = devices.tap(cell, 30.8, tap_y, "n", 7.4, well=False)
+        pen.box("met1", metal[0], metal[1], VDD_X + 0.3, metal[3])
+
+    # top-plate chain
+    top, width, nets, n_gates, p_gates = TOP_CHAIN
+    found = draw_chain(layout, cell, name + "_top", TOP_GAP_X, top, width, nets, n_gates, p_gates)
+    for net, head_x, head_y in found["n"]:
+        jumper(pen, head_x, head_y, TOP_N_TRACK_X[net])
+    for net, head_x, head_y in found["p"]:
+        jumper(pen, head_x, head_y, TOP_P_TRACK_X[net])
+    for side, tracks, heads_found in (("n", TOP_N_TRACK_X, found["n"]), ("p", TOP_P_TRACK_X, found["p"])):
+        for net, x in tracks.items():
+            ys = [y for gate, _, y in heads_found if gate == net]
+            gate_span[("top" + side, net)] = (x, min(ys), max(ys))
+    strip_y = {net: chain_strip_y(top, k) for k, net in enumerate(nets)}
+    n_left = TOP_GAP_X - CHAIN_GAP / 2 - width
+    p_right = TOP_GAP_X + CHAIN_GAP / 2 + width
+    for net in ("TP", "TN"):
+        collector, _, _ = block[net]
+        y = strip_y[net]
+        strip_via(pen, n_left + 1.0, y, "met4")
+        pen.box("met4", collector - 0.25, y - 0.17, n_left + 1.0, y + 0.17)
+        pen.cut("via3", collector, y)
+    for net in ("SUMP", "SUMN"):
+        y = strip_y[net]
+        strip_via(pen, p_right - 1.4, y, "met4")
+        pen.box("met4", p_right - 1.4, y - 0.25, EDGE_RIGHT, y + 0.25)
+        ports[net] = (EDGE_RIGHT - 0.3, y)
+    y = strip_y["VCM"]
+    strip_via(pen, p_right - 1.0, y, "met3")
+    pen.box("met3", p_right - 1.0, y - 0.17, VCM_RISER_X + 0.17, y + 0.17)
+    pen.box("met3", VCM_RISER_X - 0.17, TRACK_Y["VCM"] - 0.17, VCM_RISER_X + 0.17, y + 0.17)
+    pen.box("nwell", TOP_GAP_X + 0.22, chain_bottom(top, 4) - 0.5, p_right + 0.4, top + 1.3)
+    tap_y = top + 0.5
+    metal = devices.tap(cell, n_left, tap_y, "p", width)
+    pen.box("met1", ring_right - 0.4, metal[1], metal[2], metal[3])
+    metal = devices.tap(cell, TOP_GAP_X + 0.5, tap_y, "n", width, well=False)
+    pen.box("met1", metal[0], metal[1], VDD_X + 0.3, metal[3])
+
+    # tracks above the switches
+    pen.box("met3", LINE_X["VCM"] - 0.17, TRACK_Y["VCM"] - 0.17, VCM_RISER_X + 0.17, TRACK_Y["VCM"] + 0.17)
+    for net in ("OUTP", "OUTN"):
+        x, y = LINE_X[net], TRACK_Y[net]
+        pen.cut("via2", x, y)
+        pen.centred("met3", x, y, 0.5, 0.5)
+        pen.cut("via3", x, y)
+        pen.centred("met4", x, y, 0.5, 0.5)
+        pen.box("met4", x, y - 0.17, EDGE_RIGHT, y + 0.17)
+        ports[net + "_edge"] = (EDGE_RIGHT - 0.3, y)
+    for net in ("B1P", "B2P", "B2N", "B1N", "VCM"):
+        pen.cut("via2", LINE_X[net], TRACK_Y[net])
+
+    # logic row and its two channels
+    from_above = {}
+    for (side, net), (x, low, high) in gate_span.items():
+        from_above.setdefault(net, []).append(x)
+    blocked = [x for xs in from_above.values() for x in xs] + [LINE_X[net] for net in PASS_DOWN]
+    placed, pins, row_end = place_logic(layout, blocked)
+    for kind, x in placed:
+        pen.place(layout.cell("sky130_fd_sc_hd__" + kind), x, ROW_Y)
+    pen.box("met1", VSS_X - 0.3, ROW_Y - 0.24, ROW_START, ROW_Y + 0.24)
+    pen.box("met1", row_end, ROW_Y + 2.48, VDD_X + 0.3, ROW_Y + 2.96)
+    pen.box("met1", VSS_X - 0.3, ring_bottom, VSS_X + 0.3, ROW_Y + 0.24)
+    pen.box("met1", VSS_X - 0.3, ring_bottom, ring_left + 0.4, ring_bottom + 0.8)
+    pen.box("met1", VDD_X - 0.3, ROW_Y + 2.48, VDD_X + 0.3, tap_y + 0.41)
+
+    upper_nets = set(from_above)
+    for net, _, _, _ in pins:
+        if net not in BOTTOM_PORTS and net not in ("CKC", "HI", "LO"):
+            upper_nets.add(net)
+    upper_nets.add("INSEL")
+    spans = {}
+    for net, x, _, _ in pins:
+        if net in upper_nets:
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+    for net, xs in from_above.items():
+        for x in xs:
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+    upper_first = ROW_Y + 2.96 + 1.0
+    upper = assign_tracks(spans, upper_first, TRACK_PITCH)
+    for net, y in upper.items():
+        low, high = spans[net]
+        pen.box("met3", low - 0.3, y - 0.17, high + 0.3, y + 0.17)
+    channel_top = max(upper.values()) + 0.5
+    if channel_top > SWITCH_BOTTOM - 0.5:
+        raise RuntimeError("logic channel reaches the switches")
+    for net, x, y, _ in pins:
+        if net in upper:
+            stub(pen, x, y, upper[net])
+    for (side, net), (x, low, high) in gate_span.items():
+        pen.box("met2", x - 0.14, upper[net] - 0.185, x + 0.14, high + 0.16)
+        pen.cut("via2", x, upper[net])
+
+    lower_nets = {"P1", "P2", "P1E", "P2E", "SAMP1", "SAMP2"}
+    spans = {}
+    for net, x, _, _ in pins:
+        if net in lower_nets:
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+    lower = assign_tracks(spans, ROW_Y - 0.24 - 1.0, -TRACK_PITCH)
+    edge_bottom = min(lower.values()) - 1.0
+    for net, y in lower.items():
+        low, high = spans[net]
+        pen.box("met3", low - 0.3, y - 0.17, high + 0.3, y + 0.17)
+    done = set()
+    for net, x, y, _ in pins:
+        if net in lower:
+            first = net not in done
+            stub(pen, x, y, edge_bottom if first else lower[net], via_at_end=not first)
+            if first:
+                pen.cut("via2", x, lower[net])
+                ports[net] = (x, edge_bottom + 0.2)
+                done.add(net)
+        elif net in BOTTOM_PORTS:
+            stub(pen, x, y, edge_bottom, via_at_end=False)
+            ports[net] = (x, edge_bottom + 0.2)
+
+    # lines that pass down through the logic gap to the lower edge
+    for net in PASS_DOWN:
+        x, low, high = ports[net]
+        pen.box("met2", x - 0.14, edge_bottom, x + 0.14, high + 0.185)
+        ports[net] = (x, edge_bottom + 0.2)
+    for net in ("OUTP", "B2P", "B1P", "B1N", "B2N", "OUTN"):
+        x, low, high = ports[net]
+        pen.box("met2", x - 0.14, low - 0.16, x + 0.14, high + 0.185)
+        del ports[net]
+    ports["OUTP"] = ports.pop("OUTP_edge")
+    ports["OUTN"] = ports.pop("OUTN_edge")
+    ports["VSS"] = (VSS_X, ROW_Y)
+    ports["VDD"] = (VDD_X, ROW_Y + 2.72)
+    ports["edge_bottom"] = edge_bottom
+    return cell, ports
+
+
+PORT_LAYER = {"SUMP": "met4", "SUMN": "met4", "OUTP": "met4", "OUTN": "met4", "VSS": "met1", "VDD": "met1"}
+
+
+# ---------------------------------------------------------------------------
 # build
 
 def build_capblock(layout):
@@ -249,15 +661,26 @@ def build_capblock(layout):
     return cell
 
 
+def build_cap_array(layout):
+    cell, ports = draw_cap_array(layout)
+    pen = Pen(layout, cell)
+    for net, point in ports.items():
+        if net == "edge_bottom":
+            continue
+        pen.label(PORT_LAYER.get(net, "met2"), net, *point)
+    return cell
+
+
 def main(argv):
     target = argv[1] if len(argv) > 1 else "core"
     layout = db.Layout()
     layout.dbu = 0.001
-    builders = {"dev_capblock": build_capblock}
+    builders = {"dev_capblock": build_capblock, "cap_array": build_cap_array}
     cell = builders[target](layout)
     out = os.path.join(ROOT, "build", "gds")
     os.makedirs(out, exist_ok=True)
     layout.write(os.path.join(out, target + ".gds"))
+    return cell
 
 
 if __name__ == "__main__":

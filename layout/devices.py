@@ -202,11 +202,12 @@ def tap(cell, x, y, kind, length, height=0.41, well=True):
             centred(cell, "mcon", mid[0] + offset, mid[1], 0.17)
         else:
             centred(cell, "mcon", mid[0], mid[1] + offset, 0.17)
+    reach = max(span / 2 + 0.165, mspan / 2 + 0.085)
     if horizontal:
-        box(cell, "li", mid[0] - span / 2 - 0.165, mid[1] - 0.085, mid[0] + span / 2 + 0.165, mid[1] + 0.085)
+        box(cell, "li", mid[0] - reach, mid[1] - 0.085, mid[0] + reach, mid[1] + 0.085)
         metal = box(cell, "m1", mid[0] - mspan / 2 - 0.145, mid[1] - 0.145, mid[0] + mspan / 2 + 0.145, mid[1] + 0.145)
     else:
-        box(cell, "li", mid[0] - 0.085, mid[1] - span / 2 - 0.165, mid[0] + 0.085, mid[1] + span / 2 + 0.165)
+        box(cell, "li", mid[0] - 0.085, mid[1] - reach, mid[0] + 0.085, mid[1] + reach)
         metal = box(cell, "m1", mid[0] - 0.145, mid[1] - mspan / 2 - 0.145, mid[0] + 0.145, mid[1] + mspan / 2 + 0.145)
     box(cell, "nsdm" if kind == "n" else "psdm", x - 0.125, y - 0.125, x + length + 0.125, y + height + 0.125)
     if kind == "n" and well:

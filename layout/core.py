@@ -323,7 +323,7 @@ SWITCH_TOP, SWITCH_BOTTOM = -8.4, -32.3
 
 # top-plate chain right of the block, centred on its middle row gap
 TOP_GAP_X = 67.4
-TOP_CHAIN = (26.475, 6, ["SUMP", "TP", "VCM", "TN", "SUMN"], ["HLD", "TOP", "TOP", "HLD"], ["HLDB", "TOPB", "TOPB", "HLDB"])
+TOP_CHAIN = (26.475, 6, ["SUMN", "TN", "VCM", "TP", "SUMP"], ["HLD", "TOP", "TOP", "HLD"], ["HLDB", "TOPB", "TOPB", "HLDB"])
 TOP_N_TRACK_X = {"HLD": 59.2, "TOP": 59.8}
 TOP_P_TRACK_X = {"HLDB": 75.2, "TOPB": 75.8}
 VCM_RISER_X = 76.4
@@ -561,7 +561,7 @@ def draw_cap_array(layout, name="cap_array"):
     from_above = {}
     for (side, net), (x, low, high) in gate_span.items():
         from_above.setdefault(net, []).append(x)
-    blocked = [x for xs in from_above.values() for x in xs] + [LINE_X[net] for net in PASS_DOWN]
+    blocked = [x for xs in from_above.values() for x in xs] + [LINE_X[net] for net in PASS_DOWN] + [VDD_X]
     placed, pins, row_end = place_logic(layout, blocked)
     for kind, x in placed:
         pen.place(layout.cell("sky130_fd_sc_hd__" + kind), x, ROW_Y)
@@ -641,6 +641,123 @@ def draw_cap_array(layout, name="cap_array"):
     return cell, ports
 
 
+# ---------------------------------------------------------------------------
+# the core: the OTA between array A and array B, B mirrored
+
+GAP = 11.4             # array edge to the OTA's edge
+CORE_SHARED = ["P1", "P2", "P1E", "P2E", "PRE", "VCM", "VREFP", "VREFN", "VDD", "VSS"]
+OTA_DOWN = ["VCM", "P1", "P2", "P1E", "P2E", "PRE", "VDD", "VSS"]
+OTA_LABELS = {"OUTP": "OAP", "OUTN": "OAN", "SP": "SP", "SN": "SN", "IBO": "IBO", "IBX": "IBX", "AZ1": "AZ1",
+              "AZ2": "AZ2", "CMI": "CMI", "GAP": "GAP", "CMD": "CMD", "CMG": "CMG"}
+ARRAY_PORTS = ["SAMP1", "SAMP2", "HOLD1", "HOLD2", "RST1", "RST2", "INSEL", "UOP", "UON", "LOP", "LON",
+               "CKC", "HI", "LO", "BUSP", "BUSN"]
+
+
+def draw_core(layout):
+    import ota as ota_module
+    ota, ota_ports = ota_module.draw_ota(layout)
+    array, array_ports = draw_cap_array(layout)
+    cell = layout.create_cell("core")
+    pen = Pen(layout, cell)
+    pen.place(ota, 0, 0)
+    edge = ota.bbox().right / 1000
+    centre = sum(y for _, y in ota_ports["INP"][:1] + ota_ports["INN"][:1]) / 2
+    dy = centre - TOP_CHAIN[0] + 0.345 + 2 * CHAIN_PITCH
+    dx = edge + GAP + EDGE_RIGHT
+    pen.place(array, -dx, dy)
+    pen.place(array, dx, dy, mirror=True, rotation=2)
+    labels = []
+
+    def side_port(net, sign):
+        return min(ota_ports[net], key=lambda point: sign * -point[0] if sign < 0 else -point[0])
+
+    # per side: sign -1 is array A on the left, +1 array B on the right
+    channel = {}
+    for sign, prefix in ((-1, "A_"), (1, "B_")):
+        def at(x):
+            return sign * x
+
+        port_x = {net: next(p for p in ota_ports[net] if p[0] * sign > 0) for net in ota_ports
+                  if any(p[0] * sign > 0 for p in ota_ports[net])}
+        x_edge = at(edge)
+
+        # summing plates: met4 from the array, a met4 jog, via3 onto a met3 stub of the OTA port
+        for net, ota_net, column in (("SUMP", "INN", 1.2), ("SUMN", "INP", 2.0)):
+            y_from = array_ports[net][1] + dy
+            px, py = port_x[ota_net]
+            jog = at(edge + column)
+            pen.box("met3", px, py - 0.17, jog, py + 0.17)
+            pen.cut("via3", jog, py)
+            pen.centred("met3", jog, py, 0.38, 0.34)
+            pen.box("met4", jog - 0.17, min(py, y_from) - 0.17, jog + 0.17, max(py, y_from) + 0.17)
+            pen.box("met4", at(edge + GAP), y_from - 0.25, jog, y_from + 0.25)
+            if sign < 0:
+                labels.append(("met4", net, at(edge + GAP - 0.3), y_from))
+
+        # array bus to the nulling sense inputs, met3 risers beside the array
+        for net, ota_net, column in (("OUTN", "AZN", 9.6), ("OUTP", "AZP", 10.4)):
+            y_from = array_ports[net][1] + dy
+            px, py = port_x[ota_net]
+            riser = at(edge + column)
+            pen.box("met4", at(edge + GAP), y_from - 0.17, riser, y_from + 0.17)
+            pen.cut("via3", riser, y_from)
+            pen.centred("met4", riser, y_from, 0.38, 0.38)
+            pen.box("met3", riser - 0.17, y_from - 0.19, riser + 0.17, py + 0.17)
+            pen.box("met3", px, py - 0.17, riser, py + 0.17)
+            if sign < 0:
+                labels.append(("met4", net, at(edge + GAP - 0.3), y_from))
+
+        # OTA nets that go down to the channel under the arrays
+        for k, net in enumerate(OTA_DOWN):
+            column = at(edge + 3.0 + 0.8 * k)
+            px, py = port_x[net]
+            pen.box("met3", px, py - 0.17, column, py + 0.17)
+            pen.cut("via2", column, py)
+            pen.centred("met3", column, py, 0.38, 0.34)
+            channel.setdefault(net, []).append((column, py))
+
+        # array pins that join the channel
+        def array_point(net):
+            x, y = array_ports[net]
+            return (-dx + x if sign < 0 else dx - x), y + dy
+        for net in ("P1", "P2", "P1E", "P2E", "PRE", "VCM", "VREFP", "VREFN"):
+            channel.setdefault(net, []).append(array_point(net))
+        for net in ("VDD", "VSS"):
+            x, y = array_point(net)
+            pen.cut("via1", x, y)
+            pen.centred("met2", x, y, 0.28, 0.32)
+            channel[net].append((x, y))
+        if sign < 0:
+            labels += [("met2", "VINP", *array_point("INP")), ("met2", "VINN", *array_point("INN"))]
+            for net in ARRAY_PORTS:
+                labels.append(("met2", prefix + net, *array_point(net)))
+        else:
+            channel["VCM"] += [array_point("INP"), array_point("INN")]
+            channel["VSS"].append(array_point("INSEL"))
+            for net in ARRAY_PORTS:
+                if net != "INSEL":
+                    labels.append(("met2", prefix + net, *array_point(net)))
+
+        for net, core_net in OTA_LABELS.items():
+            if net in port_x and (sign < 0 or net == "SN"):
+                labels.append(("met3", core_net, *port_x[net]))
+
+    # channel under both arrays and the OTA, one met3 track a net
+    first = array_ports["edge_bottom"] + dy - 1.0
+    for k, net in enumerate(CORE_SHARED):
+        y = first - TRACK_PITCH * k
+        xs = [x for x, _ in channel[net]]
+        pen.box("met3", min(xs) - 0.3, y - 0.17, max(xs) + 0.3, y + 0.17)
+        for x, top in channel[net]:
+            pen.box("met2", x - 0.14, y - 0.185, x + 0.14, top + 0.185)
+            pen.cut("via2", x, y)
+        labels.append(("met3", net, min(xs), y))
+
+    for layer, text, x, y in labels:
+        pen.label(layer, text, x, y)
+    return cell
+
+
 PORT_LAYER = {"SUMP": "met4", "SUMN": "met4", "OUTP": "met4", "OUTN": "met4", "VSS": "met1", "VDD": "met1"}
 
 
@@ -675,7 +792,7 @@ def main(argv):
     target = argv[1] if len(argv) > 1 else "core"
     layout = db.Layout()
     layout.dbu = 0.001
-    builders = {"dev_capblock": build_capblock, "cap_array": build_cap_array}
+    builders = {"dev_capblock": build_capblock, "cap_array": build_cap_array, "core": draw_core}
     cell = builders[target](layout)
     out = os.path.join(ROOT, "build", "gds")
     os.makedirs(out, exist_ok=True)

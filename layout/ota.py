@@ -9,6 +9,8 @@ from devices import box, centred, label, snap, via, wire, TRACK, STUB  # noqa: E
 
 PITCH = 0.68
 KEEP = 0.42
+SHIELD = "VSS"
+TRUNK_PITCH = 1.05
 
 
 class Router:
@@ -24,6 +26,7 @@ class Router:
         self.trunks = []
         self.tracks = {}
         self.ports = []
+        self.blocked = []
 
     def channel(self, name, top, order):
         self.channels[name] = {"top": top, "order": list(order), "stubs": [], "reach": {}}
@@ -44,9 +47,13 @@ class Router:
         """Extend a track to x, for a trunk or a port."""
         self.channels[name]["reach"].setdefault(net, []).append(snap(x))
 
-    def trunk(self, net, x, ends=()):
-        """A met4 trunk of a net at x over every channel that holds the net, and on to the y of ends."""
-        self.trunks.append((net, snap(x), [snap(y) for y in ends]))
+    def trunk(self, net, x, ends=(), highest=False):
+        """A met4 trunk of a net at x over every channel that holds the net, and on to the y of ends.
+
+        With highest, the trunk meets only the highest channel of the net, and the router gives
+        the net its own trunk between channels as well.
+        """
+        self.trunks.append((net, snap(x), [snap(y) for y in ends], highest))
 
     def port(self, name, net, edges):
         """Carry a net's track in a channel out to the given x of the block's edges and label it there."""
@@ -56,15 +63,28 @@ class Router:
             self.reach(name, net, x)
             self.ports.append((name, net, snap(x)))
 
+    def block(self, x1, y1, x2, y2):
+        """Keep the trunks that the router places out of a rectangle (a capacitor's top plate)."""
+        self.blocked.append((x1, y1, x2, y2))
+
     def _free(self, net, centre, low, high, limits):
         for step in range(400):
             for x in (centre + step * 0.35, centre - step * 0.35):
                 x = snap(x)
                 if not limits[0] <= x <= limits[1]:
                     continue
-                if all(abs(x - ox) >= 0.7 or high < olow or low > ohigh for _, ox, olow, ohigh in self._placed):
+                if any(x1 - 0.2 < x < x2 + 0.2 and low < y2 and high > y1 for x1, y1, x2, y2 in self.blocked):
+                    continue
+                if all(abs(x - ox) >= TRUNK_PITCH or high < olow or low > ohigh for _, ox, olow, ohigh in self._placed):
                     return x
         raise ValueError(f"no room for the trunk of {net}")
+
+    def shields(self, name):
+        """Extra VSS entries in a channel's order are shield tracks, at these y."""
+        order = self.channels[name]["order"]
+        top = self.channels[name]["top"]
+        return [snap(top - 0.4 - i * PITCH) for i, net in enumerate(order)
+                if net == SHIELD and order.index(net) != i]
 
     def draw(self, limits):
         spans = {}
@@ -77,21 +97,34 @@ class Router:
                 xs.setdefault(net, []).append(x)
             for net, x in found["reach"].items():
                 spans.setdefault(net, set()).add(name)
+        guard = [y for name in self.channels for y in self.shields(name)]
+
+        def met(net, highest):
+            names = sorted(spans.get(net, ()), key=lambda name: self.track_y(name, net))
+            return names[-1:] if highest else names
+
+        def heights(net, ends=(), highest=False):
+            ys = [self.track_y(name, net) for name in met(net, highest)] + list(ends)
+            return ys + guard if net == SHIELD and not highest else ys
+
         self._placed = []
-        for net, x, ends in self.trunks:
-            ys = [self.track_y(name, net) for name in spans.get(net, ())] + ends
+        for net, x, ends, highest in self.trunks:
+            ys = heights(net, ends, highest)
+            for other, ox, olow, ohigh in self._placed:
+                if other != net and abs(x - ox) < TRUNK_PITCH - 0.35 and min(ys) < ohigh and max(ys) > olow:
+                    raise ValueError(f"trunks of {net} and {other} clash at x = {x}")
             self._placed.append((net, x, min(ys), max(ys)))
-        fixed = {net for net, _, _ in self.trunks}
+        fixed = {net for net, _, _, highest in self.trunks if not highest}
         for net in sorted(spans, key=lambda net: -len(spans[net])):
-            if len(spans[net]) < 2 or net in fixed:
+            if (len(spans[net]) < 2 and not (net == SHIELD and guard)) or net in fixed:
                 continue
-            ys = [self.track_y(name, net) for name in spans[net]]
+            ys = heights(net)
             centre = sorted(xs.get(net, [0]))[len(xs.get(net, [0])) // 2]
             x = self._free(net, centre, min(ys), max(ys), limits)
             self._placed.append((net, x, min(ys), max(ys)))
-            self.trunks.append((net, x, []))
-        for net, x, ends in self.trunks:
-            for name in spans.get(net, ()):
+            self.trunks.append((net, x, [], False))
+        for net, x, ends, highest in self.trunks:
+            for name in met(net, highest):
                 self.reach(name, net, x)
 
         for name, found in self.channels.items():
@@ -108,19 +141,31 @@ class Router:
                 box(self.cell, "m2", x - STUB / 2, ty - 0.185, x + STUB / 2, y)
                 centred(self.cell, "via2", x, ty, 0.2)
                 extent.setdefault(net, []).append(x)
-            for net, xs in found["reach"].items():
-                extent.setdefault(net, []).extend(xs)
-            for net, xs in extent.items():
+            for net, reach in found["reach"].items():
+                extent.setdefault(net, []).extend(reach)
+            for net, reach in extent.items():
                 ty = self.track_y(name, net)
-                low, high = min(xs), max(xs)
+                low, high = min(reach), max(reach)
                 if high - low < 0.5:
                     low, high = (low + high) / 2 - 0.25, (low + high) / 2 + 0.25
                 box(self.cell, "m3", low - 0.2, ty - TRACK["m3"] / 2, high + 0.2, ty + TRACK["m3"] / 2)
                 self.tracks[(name, net)] = (snap(low), snap(high), ty)
 
-        for net, x, ends in self.trunks:
-            tracks = [self.track_y(name, net) for name in spans.get(net, ())]
-            ys = tracks + ends
+            # a shield covers the tracks beside it and meets every VSS trunk
+            order = found["order"]
+            for ty in self.shields(name):
+                index = round((found["top"] - 0.4 - ty) / PITCH)
+                beside = [self.tracks.get((name, net)) for net in order[max(0, index - 1):index + 2]]
+                reach = [end for track in beside if track for end in track[:2]]
+                reach += [x for net, x, _, highest in self.trunks if net == SHIELD and not highest]
+                box(self.cell, "m3", min(reach) - 0.2, ty - TRACK["m3"] / 2, max(reach) + 0.2, ty + TRACK["m3"] / 2)
+                for net, x, _, highest in self.trunks:
+                    if net == SHIELD and not highest:
+                        centred(self.cell, "via3", x, ty, 0.2)
+
+        for net, x, ends, highest in self.trunks:
+            tracks = [self.track_y(name, net) for name in met(net, highest)]
+            ys = heights(net, ends, highest)
             if len(ys) < 2:
                 continue
             wire(self.cell, "m4", x, min(ys), x, max(ys))
@@ -300,9 +345,10 @@ def rows():
         ("sinks", bottom, ["VSS", "OUTP", "OUTN", "sinkp", "sinkn", "ncp", "ncn", "CMG", "PRE", "CMD", "IBO",
                             "IBX"]),
         ("bias", bias, ["VSS", "IBO", "IBX", "tail", "pb", "pc", "xb", "fpt", "fnt", "nsp", "nsn"]),
-        ("inputs", inputs, ["foldp", "foldn", "nsp", "nsn", "tail", "INP", "INN", "SP", "SN", "VSS"]),
-        ("switches", switches, ["SP", "SN", "VSS", "INP", "INN", "AZP", "AZN", "VCM", "store", "store_b",
-                                "tie", "tie_b", "VDD"]),
+        ("inputs", inputs, ["SP", "SN", "VSS", "INP", "VSS", "INN", "VSS", "foldp", "foldn", "tail", "nsp",
+                              "nsn"]),
+        ("switches", switches, ["VDD", "tie", "tie_b", "store", "store_b", "VCM", "AZP", "AZN", "VSS", "INP",
+                                "INN", "VSS", "SP", "SN"]),
         ("boosters", boosters, None),
         ("sources", sources, None),
         ("cascodes", cascodes, None),
@@ -377,6 +423,18 @@ def draw_ota(layout):
             router.connect("degeneration", "nsn", resistor["b"])
             y = snap(base + 1.6)
 
+            # storage capacitors side by side on the centre line; each top plate is its net's trunk
+            # between the input channel and the switch channel, and no other trunk may cross them.
+            for net, sign in (("SP", -1), ("SN", 1)):
+                x0 = snap(-18.5 if sign < 0 else 1.5)
+                cap = mim(cell, x0, y + 1.0, 17, 17, tab="left" if sign < 0 else "right")
+                via(cell, *cap["bottom"], "m3", "m4")
+                router.trunk(net, cap["top"][0])
+                router.trunk("VSS", cap["bottom"][0], [cap["bottom"][1]])
+                plate = cap["box"]
+                router.block(plate[0] - 0.8, plate[1], plate[2] + 0.8, plate[3])
+            y = snap(y + 1.0 + 17 + 0.14 + 1.3)
+
     # switch drivers
     cells = 0.0
     widths = [WIDTH[name.split("__")[1]] for name, _ in CELLS]
@@ -406,28 +464,14 @@ def draw_ota(layout):
         left = index < len(CAPS) // 2
         cap = mim(cell, snap(x + (1.2 if left else 0.14)), y, size, size, tab="left" if left else "right")
         via(cell, *cap["bottom"], "m3", "m4")
-        router.trunk(top, cap["top"][0], [cap["top"][1]])
-        router.trunk(bottom, cap["bottom"][0], [cap["bottom"][1]])
+        router.trunk(top, cap["top"][0], [cap["top"][1]], highest=True)
+        router.trunk(bottom, cap["bottom"][0], [cap["bottom"][1]], highest=True)
         x += step
     spans.append((-sum(pitch) / 2, sum(pitch) / 2))
     ceiling = y + 7.1
 
-    # storage capacitors beside the rows, their plates reached from the switch channel
     half = max(high for _, high in spans)
-    lowest = router.track_y("switches", "SP") + 1.7
-    edge = snap(half + 3.0 + 17 + 1.2 + 2.0)
-    for net, sign in (("SP", -1), ("SN", 1)):
-        x0 = snap(sign * (half + 3.0) - (17 if sign < 0 else 0))
-        cap = mim(cell, x0, lowest, 17, 17, tab="left" if sign < 0 else "right")
-        via(cell, *cap["bottom"], "m3", "m4")
-        ty = router.track_y("switches", net)
-        wire(cell, "m4", cap["top"][0], ty, cap["top"][0], lowest + 1.0)
-        centred(cell, "via3", cap["top"][0], ty, 0.2)
-        router.reach("switches", net, cap["top"][0])
-        ground = router.track_y("switches", "VSS")
-        wire(cell, "m4", cap["bottom"][0], ground, cap["bottom"][0], cap["bottom"][1])
-        centred(cell, "via3", cap["bottom"][0], ground, 0.2)
-        router.reach("switches", "VSS", cap["bottom"][0])
+    edge = snap(half + 2.0)
 
     # ports at both edges, on the channel that holds the net nearest the centre line
     sides = (-edge, edge)
@@ -442,7 +486,7 @@ def draw_ota(layout):
         router.port("sinks", net, sides)
     for net in ("P1", "P2", "P1E", "P2E", "AZ1", "AZ2", "CMI", "PRE", "GAP", "VDD", "VSS"):
         router.port("drivers", net, sides)
-    router.draw((-half, half))
+    router.draw((-half - 4.0, half + 4.0))
 
     ports = {}
     for name, net, x in router.ports:

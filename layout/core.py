@@ -668,9 +668,6 @@ def draw_core(layout):
     pen.place(array, dx, dy, mirror=True, rotation=2)
     labels = []
 
-    def side_port(net, sign):
-        return min(ota_ports[net], key=lambda point: sign * -point[0] if sign < 0 else -point[0])
-
     # per side: sign -1 is array A on the left, +1 array B on the right
     channel = {}
     for sign, prefix in ((-1, "A_"), (1, "B_")):
@@ -788,16 +785,22 @@ def build_cap_array(layout):
     return cell
 
 
+def build_ota(layout):
+    import ota as ota_module
+    cell, _ = ota_module.draw_ota(layout)
+    return cell
+
+
 def main(argv):
-    target = argv[1] if len(argv) > 1 else "core"
-    layout = db.Layout()
-    layout.dbu = 0.001
-    builders = {"dev_capblock": build_capblock, "cap_array": build_cap_array, "core": draw_core}
-    cell = builders[target](layout)
+    builders = {"core": draw_core, "cap_array": build_cap_array, "ota": build_ota, "dev_capblock": build_capblock}
+    targets = argv[1:] or ["core", "cap_array", "ota"]
     out = os.path.join(ROOT, "build", "gds")
     os.makedirs(out, exist_ok=True)
-    layout.write(os.path.join(out, target + ".gds"))
-    return cell
+    for target in targets:
+        layout = db.Layout()
+        layout.dbu = 0.001
+        builders[target](layout)
+        layout.write(os.path.join(out, target + ".gds"))
 
 
 if __name__ == "__main__":

@@ -116,19 +116,4 @@ xidp DP VSS VSS VDD VDD DPB sky130_fd_sc_hd__inv_1
 xidn DN VSS VSS VDD VDD DNB sky130_fd_sc_hd__inv_1
 xidm DM VSS VSS VDD VDD DMB sky130_fd_sc_hd__inv_1
 
-* wire loads (estimate)
-cwtp TP VSS 4f
-cwtn TN VSS 4f
-cwb1p B1P VSS 3f
-cwb1n B1N VSS 3f
-cwb2p B2P VSS 3f
-cwb2n B2N VSS 3f
-cwbp BUSP VSS 6f
-cwbn BUSN VSS 6f
-cwsig SIG VSS 8f
-cwsigb SIGB VSS 8f
-cwtop TOP VSS 6f
-cwtopb TOPB VSS 6f
-cwhld HLD VSS 8f
-cwhldb HLDB VSS 8f
 .ends cap_array

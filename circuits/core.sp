@@ -22,9 +22,4 @@ xb VCM VCM OUTP OUTN SUMP SUMN B_BUSP B_BUSN VCM VREFP VREFN P1 P2 P1E P2E
 + B_SAMP1 B_SAMP2 B_HOLD1 B_HOLD2 B_RST1 B_RST2 VSS PRE
 + B_UOP B_UON B_LOP B_LON B_CKC B_HI B_LO VDD VSS cap_array
 
-* wire loads (estimate)
-cwsp SUMP VSS 5f
-cwsn SUMN VSS 5f
-cwop OUTP VSS 15f
-cwon OUTN VSS 15f
 .ends core

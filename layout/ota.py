@@ -347,8 +347,8 @@ def rows():
         ("bias", bias, ["VSS", "IBO", "IBX", "tail", "pb", "pc", "xb", "fpt", "fnt", "nsp", "nsn"]),
         ("inputs", inputs, ["SP", "SN", "VSS", "INP", "VSS", "INN", "VSS", "foldp", "foldn", "tail", "nsp",
                               "nsn"]),
-        ("switches", switches, ["VDD", "tie", "tie_b", "store", "store_b", "VCM", "AZP", "AZN", "VSS", "INP",
-                                "INN", "VSS", "SP", "SN"]),
+        ("switches", switches, ["SP", "SN", "VSS", "INP", "INN", "VSS", "AZP", "AZN", "VCM", "store",
+                                "store_b", "tie", "tie_b", "VDD"]),
         ("boosters", boosters, None),
         ("sources", sources, None),
         ("cascodes", cascodes, None),
@@ -424,7 +424,8 @@ def draw_ota(layout):
             y = snap(base + 1.6)
 
             # storage capacitors side by side on the centre line; each top plate is its net's trunk
-            # between the input channel and the switch channel, and no other trunk may cross them.
+            # between the input channel and the switch channel. Other trunks keep 2.5 um away, since
+            # an output trunk along a plate edge couples about 1 fF onto the storage node.
             for net, sign in (("SP", -1), ("SN", 1)):
                 x0 = snap(-18.5 if sign < 0 else 1.5)
                 cap = mim(cell, x0, y + 1.0, 17, 17, tab="left" if sign < 0 else "right")
@@ -432,7 +433,7 @@ def draw_ota(layout):
                 router.trunk(net, cap["top"][0])
                 router.trunk("VSS", cap["bottom"][0], [cap["bottom"][1]])
                 plate = cap["box"]
-                router.block(plate[0] - 0.8, plate[1], plate[2] + 0.8, plate[3])
+                router.block(plate[0] - 2.5, plate[1], plate[2] + 2.5, plate[3])
             y = snap(y + 1.0 + 17 + 0.14 + 1.3)
 
     # switch drivers

@@ -155,3 +155,37 @@ def test_moving_input_fails():
     table["vin"] += 1e-3 * np.sin(table["time"] * 2 * math.pi / 1e-6)
     with pytest.raises(adcmeas.MeasureError, match="moves"):
         adcmeas.conversions(table, PERIOD, VDD)
+
+
+def test_memory_figures_split_by_previous_decision():
+    # 0.5953 V gives d = +1 in phases 1 to 7 and 0 in phase 8; a 1 mV step is added after the first d = 0
+    table = waveform([0.5953, 0.1494])
+    records = adcmeas.residue_phases(table, PERIOD, VDD)
+    assert [record[3] for record in records[:9]] == [1, 1, 1, 1, 1, 1, 1, 0, 0]
+    assert [record[2] for record in records[:9]] == [0, 1, 1, 1, 1, 1, 1, 1, 0]
+    after_dac, after_zero = adcmeas.memory_errors(records)
+    assert after_dac < 1e-9 and after_zero < 1e-9
+
+    time = table["time"]
+    end0 = 1e-6 + 3 * PERIOD / 2
+    phase8 = (time >= end0 + 7 * PERIOD / 2) & (time < end0 + 8 * PERIOD / 2)
+    phase9 = (time >= end0 + 8 * PERIOD / 2) & (time < end0 + 9 * PERIOD / 2)
+
+    # 1 mV more in phase 8, which follows d = +1; phase 9 then misses twice that
+    table["vout"][phase8] += 1e-3
+    after_dac, after_zero = adcmeas.memory_errors(adcmeas.residue_phases(table, PERIOD, VDD))
+    assert after_dac == pytest.approx(1e-3 / (2 * VREF), rel=1e-3)
+    assert after_zero == pytest.approx(2e-3 / (2 * VREF), rel=1e-3)
+
+    # 0.5 mV less in phase 9 alone, which follows d = 0
+    table["vout"][phase8] -= 1e-3
+    table["vout"][phase9] -= 0.5e-3
+    after_dac, after_zero = adcmeas.memory_errors(adcmeas.residue_phases(table, PERIOD, VDD))
+    assert after_dac < 1e-9
+    assert after_zero == pytest.approx(0.5e-3 / (2 * VREF), rel=1e-3)
+
+
+def test_memory_figures_need_both_kinds():
+    records = [(0, 2, 1, 1, 0.5, 1e-4), (0, 3, -1, 1, 0.4, 2e-4)]
+    with pytest.raises(adcmeas.MeasureError, match="both kinds"):
+        adcmeas.memory_errors(records)

@@ -3,7 +3,7 @@ VVP      ?= vvp -n
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
 
-.PHONY: all rtl stimulus test test-rtl test-python signoff convert offset clean
+.PHONY: all rtl stimulus test test-rtl test-python signoff convert offset overrange en-break clean
 
 all: rtl stimulus
 
@@ -19,7 +19,8 @@ build/rtl/sequencer_tb.vvp: rtl/sequencer.sv tests/rtl/sequencer_tb.sv
 
 stimulus: build/benches/vin_fast.inc
 
-build/benches/vin_fast.inc: scripts/stimulus.py tests/cases/dc_inputs.csv tests/cases/residue_inputs.csv
+build/benches/vin_fast.inc: scripts/stimulus.py tests/cases/dc_inputs.csv tests/cases/residue_inputs.csv \
+		tests/cases/overrange_inputs.csv
 	$(PYTHON) scripts/stimulus.py
 
 test: test-python test-rtl
@@ -42,6 +43,13 @@ convert: all
 offset:
 	$(SIGNOFF) sim signoff/adc.toml ota_offset --corner tt --schematic --at fast=1
 	$(SIGNOFF) sim signoff/adc.toml ota_offset --corner tt --schematic --at fast=0
+
+# inputs beyond full scale, and EN low in mid-conversion, at typical and slow cold
+overrange: all
+	$(SIGNOFF) sim signoff/adc.toml overrange --corner tt,ss_cold
+
+en-break: all
+	$(SIGNOFF) sim signoff/adc.toml en_break --corner tt,ss_cold
 
 clean:
 	rm -rf build

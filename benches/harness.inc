@@ -2,7 +2,8 @@
 
 .option klu method=gear
 * needs .param tclk (clock period), fastpin (0 or 1), ten (EN rising) and tdis (EN falling, or beyond the run),
-* and a supply source vsup on node vdd
+* and a supply source vsup on node vdd; a deck that sets tren after this file raises EN again then
+.param tren=1
 
 vss vss 0 0
 
@@ -24,7 +25,8 @@ rinn srcn vinn 1k
 * clock, enable and speed pins with real edges through 50 Ohm
 vclk clk_src 0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
 * EN follows the supply, so that it can also be tied high while the supply ramps
-ben en_src 0 v=v(vdd)*min(max((time-{ten})/1n,0),1)*min(max(({tdis}+1n-time)/1n,0),1)
+ben en_src 0 v=v(vdd)*min(max((time-{ten})/1n,0),1)
++ *max(min(max(({tdis}+1n-time)/1n,0),1), min(max((time-{tren})/1n,0),1))
 vfast fast_src 0 {fastpin*vdd}
 rclk clk_src clk 50
 ren en_src en 50

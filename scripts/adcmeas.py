@@ -153,6 +153,34 @@ def wake_time(results, enable, period, vref=VREF, tolerance=2):
     return good_from + 5 * period - enable
 
 
+def enable_break(table, period, vdd, vref=VREF):
+    """EN falls inside a conversion and rises again: (phase in which EN fell, VALID pulses of conversions that EN
+    broke, code error of the first conversion sampled after EN rose)."""
+    time = column(table, "time")
+    en = column(table, "en")
+    threshold = vdd / 2
+    falls = rising_edges(time, -en, -threshold)
+    if not falls:
+        raise MeasureError("EN never falls")
+    fall = falls[-1]
+    rises = [edge for edge in rising_edges(time, en, threshold) if edge > fall]
+    if not rises:
+        raise MeasureError("EN does not rise again after it falls")
+    rise = rises[0]
+    edges = rising_edges(time, column(table, "valid"), threshold)
+    before = [edge for edge in edges if edge < fall]
+    if not before:
+        raise MeasureError("no conversion was completed before EN fell")
+    broken_sample = before[-1] - 5 * period + 6 * period
+    phase = math.ceil((fall - broken_sample) / (period / 2))
+    broken = [edge for edge in edges if edge > fall and edge - 5 * period < rise]
+    after = [result for result in conversions(table, period, vdd) if result[0] > rise]
+    if not after:
+        raise MeasureError("no conversion was completed after EN rose again")
+    _, level, code = after[0]
+    return phase, len(broken), abs(code - ideal_code(level, vref))
+
+
 def residue_phases(table, period, vdd, vref=VREF):
     """One record per residue phase: (conversion, phase, previous decision, decision, previous residue, error).
 
@@ -221,7 +249,7 @@ def memory_errors(records, vref=VREF):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["conv", "wake", "residue"])
+    parser.add_argument("mode", choices=["conv", "wake", "residue", "break"])
     parser.add_argument("--data", default=None, help="wrdata file (default: $SIGNOFF_DIR/conv.txt)")
     parser.add_argument("--speed", choices=["fast", "slow"], default="fast")
     parser.add_argument("--cases", default="tests/cases/dc_inputs.csv")
@@ -250,6 +278,13 @@ def main(argv=None):
                 print(f"# t={sample * 1e6:9.3f} us vin={level:+.6f} V code={code:4d} ideal={ideal_code(level, vref):4d}")
             wake = wake_time(results, enable_time(table, vdd), period, vref)
             print(f"wake_us = {wake * 1e6:.4f}")
+        elif args.mode == "break":
+            for sample, level, code in conversions(table, period, vdd):
+                print(f"# t={sample * 1e6:9.3f} us vin={level:+.6f} V code={code:4d} ideal={ideal_code(level, vref):4d}")
+            phase, broken, error = enable_break(table, period, vdd, vref)
+            print(f"en_fall_phase = {phase}")
+            print(f"broken_valid = {broken}")
+            print(f"first_code_err_lsb = {error}")
         else:
             records = residue_phases(table, period, vdd, vref)
             for conversion, phase, last, decision, previous, error in records:

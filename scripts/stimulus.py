@@ -34,6 +34,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cases", default="tests/cases/dc_inputs.csv")
     parser.add_argument("--residue", default="tests/cases/residue_inputs.csv")
+    parser.add_argument("--overrange", default="tests/cases/overrange_inputs.csv")
     parser.add_argument("--out", default="build/benches")
     args = parser.parse_args()
     os.makedirs(args.out, exist_ok=True)
@@ -46,6 +47,13 @@ def main():
         # conversions start every 6 periods; an input changes midway between two sampling instants
         first_change = FIRST_SAMPLE[speed] + 3 * period
         write(os.path.join(args.out, f"vin_{speed}.inc"), source_lines("in", levels, first_change, 6 * period))
+
+    with open(args.overrange) as handle:
+        levels = [float(row["vin_v"]) for row in csv.DictReader(handle) if row["speed"] == "fast"]
+    if not levels:
+        raise SystemExit(f"no fast inputs in {args.overrange}")
+    first_change = FIRST_SAMPLE["fast"] + 3 * PERIOD["fast"]
+    write(os.path.join(args.out, "vin_overrange.inc"), source_lines("in", levels, first_change, 6 * PERIOD["fast"]))
 
     with open(args.residue) as handle:
         levels = [float(row["vin_v"]) for row in csv.DictReader(handle)]

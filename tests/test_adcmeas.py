@@ -189,3 +189,45 @@ def test_memory_figures_need_both_kinds():
     records = [(0, 2, 1, 1, 0.5, 1e-4), (0, 3, -1, 1, 0.4, 2e-4)]
     with pytest.raises(adcmeas.MeasureError, match="both kinds"):
         adcmeas.memory_errors(records)
+
+
+def broken_record():
+    # conversions of 0.1 V start every 6 T from 1 us; EN falls 1.6 us after the third sample (phase 7) for 2 us
+    table = waveform([0.1, 0.1, 0.1, -0.2, -0.2, -0.2], start=1e-6)
+    time = table["time"]
+    sample = 1e-6 + 2 * 6 * PERIOD + 3 * PERIOD / 2
+    fall, rise = sample + 1.6e-6, sample + 3.6e-6
+    table["en"] = np.where((time < fall) | (time > rise), VDD, 0.0)
+    # nothing converts while EN is low, and the sequencer restarts 2 T after EN rises
+    table["valid"][(time > fall) & (time < rise + 8 * PERIOD)] = 0.0
+    return table, fall, rise
+
+
+def test_enable_break_finds_phase_and_first_code():
+    table, fall, rise = broken_record()
+    phase, broken, error = adcmeas.enable_break(table, PERIOD, VDD)
+    assert phase == 7
+    assert broken == 0
+    assert error == 0
+
+
+def test_enable_break_counts_a_valid_from_the_broken_conversion():
+    table, fall, rise = broken_record()
+    table["valid"][(table["time"] > fall + 1e-6) & (table["time"] < fall + 1e-6 + PERIOD)] = VDD
+    assert adcmeas.enable_break(table, PERIOD, VDD)[1] == 1
+    table, fall, rise = broken_record()
+    # a VALID just after EN rises belongs to a conversion sampled before it
+    table["valid"][(table["time"] > rise + PERIOD) & (table["time"] < rise + 2 * PERIOD)] = VDD
+    table["vin"][:] = np.where(table["time"] < rise + 3 * PERIOD, table["vin"], -0.2)
+    phase, broken, error = adcmeas.enable_break(table, PERIOD, VDD)
+    assert broken == 1
+
+
+def test_enable_break_needs_both_edges():
+    table, fall, rise = broken_record()
+    table["en"][:] = VDD
+    with pytest.raises(adcmeas.MeasureError, match="never falls"):
+        adcmeas.enable_break(table, PERIOD, VDD)
+    table["en"] = np.where(table["time"] < fall, VDD, 0.0)
+    with pytest.raises(adcmeas.MeasureError, match="rise again"):
+        adcmeas.enable_break(table, PERIOD, VDD)

@@ -1,0 +1,28 @@
+en_break: EN falls in phase 7 of a conversion and rises 2 us later, 333 kS/s
+
+.param tclk=500n fastpin=1 ten=200n tdis=6.375u
+vsup vdd 0 {vdd}
+.include $ROOT/benches/harness.inc
+.param tren=8.375u
+.include $ROOT/circuits/core.sp
+.include $ROOT/circuits/adc_core.sp
+
+* code 700 up to the broken conversion, then code 300
+vinp srcp 0 pwl(0 {vcm+0.1104492} 7.4u {vcm+0.1104492} 7.42u {vcm-0.0619629})
+vinn srcn 0 pwl(0 {vcm-0.1104492} 7.4u {vcm-0.1104492} 7.42u {vcm+0.0619629})
+
+.control
+set num_threads=1
+* XSPICE drops trtol to 1 when A devices are present, which only makes the steps smaller
+set xtrtol=7
+set wr_singlescale
+set wr_vecnames
+save srcp srcn en valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
+tran 0.5n 16.25u 0 2n
+let vin = v(srcp) - v(srcn)
+wrdata conv.txt vin en valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
+let timepoints = length(time)
+print timepoints
+rusage trantime
+.endc
+.end

@@ -1,0 +1,25 @@
+overrange: inputs 20 mV beyond full scale, each followed by mid-scale or an input just inside a threshold, 333 kS/s
+
+.param tclk=500n fastpin=1 ten=200n tdis=1
+.include $ROOT/build/benches/vin_overrange.inc
+vsup vdd 0 {vdd}
+.include $ROOT/benches/harness.inc
+.include $ROOT/circuits/core.sp
+.include $ROOT/circuits/adc_core.sp
+
+.control
+set num_threads=1
+* XSPICE drops trtol to 1 when A devices are present, which only makes the steps smaller
+set xtrtol=7
+set wr_singlescale
+set wr_vecnames
+save srcp srcn valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
+let stop = 2.25u + 9 * 3u
+tran 0.5n $&stop 0 2n
+let vin = v(srcp) - v(srcn)
+wrdata conv.txt vin valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
+let timepoints = length(time)
+print timepoints
+rusage trantime
+.endc
+.end

@@ -155,3 +155,79 @@ def test_moving_input_fails():
     table["vin"] += 1e-3 * np.sin(table["time"] * 2 * math.pi / 1e-6)
     with pytest.raises(adcmeas.MeasureError, match="moves"):
         adcmeas.conversions(table, PERIOD, VDD)
+
+
+def test_memory_figures_split_by_previous_decision():
+    # 0.5953 V gives d = +1 in phases 1 to 7 and 0 in phase 8; a 1 mV step is added after the first d = 0
+    table = waveform([0.5953, 0.1494])
+    records = adcmeas.residue_phases(table, PERIOD, VDD)
+    assert [record[3] for record in records[:9]] == [1, 1, 1, 1, 1, 1, 1, 0, 0]
+    assert [record[2] for record in records[:9]] == [0, 1, 1, 1, 1, 1, 1, 1, 0]
+    after_dac, after_zero = adcmeas.memory_errors(records)
+    assert after_dac < 1e-9 and after_zero < 1e-9
+
+    time = table["time"]
+    end0 = 1e-6 + 3 * PERIOD / 2
+    phase8 = (time >= end0 + 7 * PERIOD / 2) & (time < end0 + 8 * PERIOD / 2)
+    phase9 = (time >= end0 + 8 * PERIOD / 2) & (time < end0 + 9 * PERIOD / 2)
+
+    # 1 mV more in phase 8, which follows d = +1; phase 9 then misses twice that
+    table["vout"][phase8] += 1e-3
+    after_dac, after_zero = adcmeas.memory_errors(adcmeas.residue_phases(table, PERIOD, VDD))
+    assert after_dac == pytest.approx(1e-3 / (2 * VREF), rel=1e-3)
+    assert after_zero == pytest.approx(2e-3 / (2 * VREF), rel=1e-3)
+
+    # 0.5 mV less in phase 9 alone, which follows d = 0
+    table["vout"][phase8] -= 1e-3
+    table["vout"][phase9] -= 0.5e-3
+    after_dac, after_zero = adcmeas.memory_errors(adcmeas.residue_phases(table, PERIOD, VDD))
+    assert after_dac < 1e-9
+    assert after_zero == pytest.approx(0.5e-3 / (2 * VREF), rel=1e-3)
+
+
+def test_memory_figures_need_both_kinds():
+    records = [(0, 2, 1, 1, 0.5, 1e-4), (0, 3, -1, 1, 0.4, 2e-4)]
+    with pytest.raises(adcmeas.MeasureError, match="both kinds"):
+        adcmeas.memory_errors(records)
+
+
+def broken_record():
+    # conversions of 0.1 V start every 6 T from 1 us; EN falls 1.6 us after the third sample (phase 7) for 2 us
+    table = waveform([0.1, 0.1, 0.1, -0.2, -0.2, -0.2], start=1e-6)
+    time = table["time"]
+    sample = 1e-6 + 2 * 6 * PERIOD + 3 * PERIOD / 2
+    fall, rise = sample + 1.6e-6, sample + 3.6e-6
+    table["en"] = np.where((time < fall) | (time > rise), VDD, 0.0)
+    # nothing converts while EN is low, and the sequencer restarts 2 T after EN rises
+    table["valid"][(time > fall) & (time < rise + 8 * PERIOD)] = 0.0
+    return table, fall, rise
+
+
+def test_enable_break_finds_phase_and_first_code():
+    table, fall, rise = broken_record()
+    phase, broken, error = adcmeas.enable_break(table, PERIOD, VDD)
+    assert phase == 7
+    assert broken == 0
+    assert error == 0
+
+
+def test_enable_break_counts_a_valid_from_the_broken_conversion():
+    table, fall, rise = broken_record()
+    table["valid"][(table["time"] > fall + 1e-6) & (table["time"] < fall + 1e-6 + PERIOD)] = VDD
+    assert adcmeas.enable_break(table, PERIOD, VDD)[1] == 1
+    table, fall, rise = broken_record()
+    # a VALID just after EN rises belongs to a conversion sampled before it
+    table["valid"][(table["time"] > rise + PERIOD) & (table["time"] < rise + 2 * PERIOD)] = VDD
+    table["vin"][:] = np.where(table["time"] < rise + 3 * PERIOD, table["vin"], -0.2)
+    phase, broken, error = adcmeas.enable_break(table, PERIOD, VDD)
+    assert broken == 1
+
+
+def test_enable_break_needs_both_edges():
+    table, fall, rise = broken_record()
+    table["en"][:] = VDD
+    with pytest.raises(adcmeas.MeasureError, match="never falls"):
+        adcmeas.enable_break(table, PERIOD, VDD)
+    table["en"] = np.where(table["time"] < fall, VDD, 0.0)
+    with pytest.raises(adcmeas.MeasureError, match="rise again"):
+        adcmeas.enable_break(table, PERIOD, VDD)

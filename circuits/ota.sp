@@ -168,21 +168,4 @@ xpdnp ncp PRE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xpdnn ncn PRE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdx xb pre_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire loads (estimate)
-cw0 foldp VSS 5f
-cw1 foldn VSS 5f
-cw2 OUTP VSS 5f
-cw3 OUTN VSS 5f
-cw4 tail VSS 2f
-cw5 pb VSS 2f
-cw6 pc VSS 2f
-cw7 ref VSS 2f
-cw8 CMG VSS 2f
-cw9 sense VSS 2f
-cw10 SP VSS 2f
-cw11 SN VSS 2f
-cw12 pcp VSS 2f
-cw13 pcn VSS 2f
-cw14 ncp VSS 2f
-cw15 ncn VSS 2f
 .ends ota

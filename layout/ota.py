@@ -1,4 +1,4 @@
-# The OTA of circuits/ota.sp drawn as cell "ota"
+# Layout of the OTA, cell "ota"
 import os
 import sys
 
@@ -389,12 +389,6 @@ PORTS = ["INP", "INN", "OUTP", "OUTN", "AZP", "AZN", "SP", "SN", "VCM", "IBO", "
          "AZ1", "AZ2", "CMI", "PRE", "GAP", "CMD", "CMG", "VDD", "VSS"]
 
 
-def _order(router, name, given):
-    found = router.channels[name]["order"]
-    if given:
-        router.channels[name]["order"] = list(given) + [net for net in found if net not in given]
-
-
 def draw_ota(layout):
     """Draw cell "ota" into a layout; returns the cell and {port: [(x, y), ...]} of its labels on met3."""
     from devices import res_high_po, mim, stdcell
@@ -403,7 +397,6 @@ def draw_ota(layout):
     plan = rows()
     y = 0.0
     spans = []
-    heights = {}
     for name, items, order in plan:
         nets = nets_of(items)
         order = list(order or []) + [net for net in nets if net not in (order or [])]
@@ -412,7 +405,6 @@ def draw_ota(layout):
         base = snap(y + 0.8 + (tracks - 1) * PITCH + 0.75)
         top, span = place_row(cell, router, name, base, items)
         spans.append(span)
-        heights[name] = (y, top)
         y = top + 0.6
         if name == "inputs":
             # degeneration resistor on its own row, away from diffusion
@@ -437,7 +429,6 @@ def draw_ota(layout):
             y = snap(y + 1.0 + 17 + 0.14 + 1.3)
 
     # switch drivers
-    cells = 0.0
     widths = [WIDTH[name.split("__")[1]] for name, _ in CELLS]
     order = sorted({net for _, pins in CELLS for net in pins.values()}) + ["VSS", "VDD"]
     router.channel("drivers", y + 0.4 + (len(order) - 1) * PITCH + 0.4, order)

@@ -536,6 +536,16 @@ def draw_cap_array(layout, name="cap_array"):
     y = strip_y["VCM"]
     strip_via(pen, p_right - 1.0, y, "met3")
     pen.box("met3", p_right - 1.0, y - 0.17, VCM_RISER_X + 0.17, y + 0.17)
+
+    # met3 shields where the plate nets cross the control lines: VSS under TP and TN, VCM under SUMP and SUMN
+    tap_y = top + 0.5 + 0.205
+    low, high = min(strip_y["TP"], strip_y["TN"]) - 0.4, max(strip_y["TP"], strip_y["TN"]) + 0.4
+    pen.box("met3", TOP_N_TRACK_X["HLD"] - 0.75, low, TOP_N_TRACK_X["TOP"] + 0.35, tap_y + 0.25)
+    pen.cut("via1", TOP_N_TRACK_X["HLD"] - 0.5, tap_y)
+    pen.centred("met2", TOP_N_TRACK_X["HLD"] - 0.5, tap_y, 0.28, 0.37)
+    pen.cut("via2", TOP_N_TRACK_X["HLD"] - 0.5, tap_y)
+    low, high = min(strip_y["SUMP"], strip_y["SUMN"]) - 0.4, max(strip_y["SUMP"], strip_y["SUMN"]) + 0.4
+    pen.box("met3", TOP_P_TRACK_X["HLDB"] - 0.35, low, VCM_RISER_X + 0.17, high)
     pen.box("met3", VCM_RISER_X - 0.17, TRACK_Y["VCM"] - 0.17, VCM_RISER_X + 0.17, y + 0.17)
     pen.box("nwell", TOP_GAP_X + 0.22, chain_bottom(top, 4) - 0.5, p_right + 0.4, top + 1.3)
     tap_y = top + 0.5
@@ -674,8 +684,12 @@ def draw_core(layout):
         def at(x):
             return sign * x
 
-        port_x = {net: next(p for p in ota_ports[net] if p[0] * sign > 0) for net in ota_ports
-                  if any(p[0] * sign > 0 for p in ota_ports[net])}
+        # the highest port of a net on this side, so that a column from it passes every lower one
+        port_x = {}
+        for net, points in ota_ports.items():
+            here = [point for point in points if point[0] * sign > 0]
+            if here:
+                port_x[net] = max(here, key=lambda point: point[1])
         x_edge = at(edge)
 
         # summing plates: met4 from the array, a met4 jog, via3 onto a met3 stub of the OTA port
@@ -691,18 +705,31 @@ def draw_core(layout):
             if sign < 0:
                 labels.append(("met4", net, at(edge + GAP - 0.3), y_from))
 
-        # array bus to the nulling sense inputs, met3 risers beside the array
+        # array bus to the nulling sense inputs, met2 risers beside the array
         for net, ota_net, column in (("OUTN", "AZN", 9.6), ("OUTP", "AZP", 10.4)):
             y_from = array_ports[net][1] + dy
             px, py = port_x[ota_net]
             riser = at(edge + column)
             pen.box("met4", at(edge + GAP), y_from - 0.17, riser, y_from + 0.17)
-            pen.cut("via3", riser, y_from)
+            for cut in ("via3", "via2"):
+                pen.cut(cut, riser, y_from)
             pen.centred("met4", riser, y_from, 0.38, 0.38)
-            pen.box("met3", riser - 0.17, y_from - 0.19, riser + 0.17, py + 0.17)
-            pen.box("met3", px, py - 0.17, riser, py + 0.17)
+            pen.centred("met3", riser, y_from, 0.5, 0.5)
+            pen.box("met2", riser - 0.14, y_from - 0.185, riser + 0.14, py + 0.185)
+            pen.box("met3", px, py - 0.17, riser + sign * 0.19, py + 0.17)
+            pen.cut("via2", riser, py)
             if sign < 0:
                 labels.append(("met4", net, at(edge + GAP - 0.3), y_from))
+
+        # VSS shield in met3 where the summing plates cross the risers and the columns below
+        sums = [array_ports[net][1] + dy for net in ("SUMP", "SUMN")]
+        low, high = min(sums) - 0.6, max(sums) + 0.6
+        for net in OTA_DOWN:
+            if low - 0.5 < port_x[net][1] < high + 0.5:
+                raise RuntimeError("OTA port %s lies under the summing-plate shield" % net)
+        vss_column = at(edge + 3.0 + 0.8 * OTA_DOWN.index("VSS"))
+        pen.box("met3", at(edge + 2.6), low, at(edge + 10.8), high)
+        pen.cut("via2", vss_column, (low + high) / 2)
 
         # OTA nets that go down to the channel under the arrays
         for k, net in enumerate(OTA_DOWN):

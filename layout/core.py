@@ -48,34 +48,9 @@ class Pen:
         trans = db.Trans(rotation, mirror, nm(x), nm(y))
         return self.cell.insert(db.CellInstArray(child.cell_index(), trans))
 
-    # cuts
     def cut(self, layer, x, y):
         size = {"licon": 0.17, "mcon": 0.17, "via1": 0.15, "via2": 0.2, "via3": 0.2}[layer]
         self.centred(layer, x, y, size, size)
-
-    def via(self, bottom, top, x, y, horizontal=True):
-        """A via stack between two metals (li, met1 .. met4) at one point."""
-        order = ["li", "met1", "met2", "met3", "met4"]
-        cuts = {"li": "mcon", "met1": "via1", "met2": "via2", "met3": "via3"}
-        # pad sizes in the long and short direction for each metal
-        pads = {"li": (0.17, 0.17), "met1": (0.32, 0.26), "met2": (0.32, 0.26),
-                "met3": (0.38, 0.38), "met4": (0.34, 0.34)}
-        first, last = order.index(bottom), order.index(top)
-        for level in range(first, last):
-            self.cut(cuts[order[level]], x, y)
-        for level in range(first, last + 1):
-            name = order[level]
-            if name == "li":
-                if level == first:
-                    self.centred("li", x, y, 0.17, 0.17)
-                continue
-            along, across = pads[name]
-            if name == "met1" and first == 0:
-                along, across = 0.29, 0.29
-            if horizontal:
-                self.centred(name, x, y, along, across)
-            else:
-                self.centred(name, x, y, across, along)
 
 
 # ---------------------------------------------------------------------------
@@ -120,7 +95,7 @@ def gap_centre(row_below):
 
 def draw_cap_block(pen):
     """The 6 x 6 block of cap_mim_m3_1 units; returns where its nets leave it."""
-    ends = {"TP": [], "TN": [], "bottom": {}, "dummy_ring": None}
+    ends = {"TP": [], "TN": []}
     right = 5 * PITCH_X + CAP
 
     # units
@@ -170,7 +145,6 @@ def draw_cap_block(pen):
             pen.cut("via2", trunk_x, bus_y)
     for net, bus_y in BUS_Y.items():
         pen.box("met3", first_x, bus_y - 0.2, last_x, bus_y + 0.2)
-        ends["bottom"][net] = (first_x, last_x, bus_y)
 
     # top-plate trunks in the row gaps, leaving on the right for one met3 collector a net
     for pattern_row_gap, net in enumerate(GAP_NETS):
@@ -225,13 +199,12 @@ def draw_cap_block(pen):
             pen.cut("via1", via_x, via_y)
             pen.centred("met2", via_x, via_y, 0.4, 0.4)
             pen.centred("met1", via_x, via_y, 0.32, 0.32)
-    # ring on met1, open at the bottom where the bottom-plate trunks leave
+    # the bottom-plate trunks cross the ring's lower side on met2
     pen.box("met1", left, bottom_edge, left + ring_width, top_edge)
     pen.box("met1", ring_right - ring_width, bottom_edge, ring_right, top_edge)
     pen.box("met1", left, top_edge - ring_width, ring_right, top_edge)
     pen.box("met1", left, bottom_edge, ring_right, bottom_edge + ring_width)
     ends["dummy_ring"] = (left, bottom_edge, ring_right, top_edge)
-    ends["right"] = right
     return ends
 
 
@@ -331,7 +304,7 @@ VDD_X = 77.6
 VSS_X = -3.5
 EDGE_RIGHT = 79.0
 
-TRACK_Y = {"B1P": -2.6, "B2P": -3.4, "B2N": -4.2, "B1N": -5.0, "VCM": -5.8, "OUTP": -6.6, "OUTN": -7.4}
+TRACK_Y = dict(BUS_Y, VCM=-5.8, OUTP=-6.6, OUTN=-7.4)
 
 # logic, in row order: (instance, kit cell, {pin: net})
 LOGIC = [
@@ -788,20 +761,6 @@ PORT_LAYER = {"SUMP": "met4", "SUMN": "met4", "OUTP": "met4", "OUTN": "met4", "V
 # ---------------------------------------------------------------------------
 # build
 
-def build_capblock(layout):
-    cell = layout.create_cell("dev_capblock")
-    pen = Pen(layout, cell)
-    ends = draw_cap_block(pen)
-    for net in ("TP", "TN"):
-        x, y, _ = ends[net]
-        pen.label("met3", net, x, y)
-    for net, (x, _, y) in ends["bottom"].items():
-        pen.label("met3", net, x + 0.3, y)
-    left, bottom, _, _ = ends["dummy_ring"]
-    pen.label("met1", "VSS", left + 0.4, bottom + 0.4)
-    return cell
-
-
 def build_cap_array(layout):
     cell, ports = draw_cap_array(layout)
     pen = Pen(layout, cell)
@@ -819,7 +778,7 @@ def build_ota(layout):
 
 
 def main(argv):
-    builders = {"core": draw_core, "cap_array": build_cap_array, "ota": build_ota, "dev_capblock": build_capblock}
+    builders = {"core": draw_core, "cap_array": build_cap_array, "ota": build_ota}
     targets = argv[1:] or ["core", "cap_array", "ota"]
     out = os.path.join(ROOT, "build", "gds")
     os.makedirs(out, exist_ok=True)

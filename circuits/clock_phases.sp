@@ -52,10 +52,16 @@ xrnov2 P2 nov2 VSS sky130_fd_pr__res_high_po_0p35 l=38
 xcnov2 nov2 VSS sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 xgone2 nov2 VSS VSS VDD VDD gone2_n sky130_fd_sc_hd__inv_1
 
-* non-overlap gaps, from the fall of one late edge until the next phase starts
-* GAP falls one gate after gone1_n or gone2_n, three gates before the next phase edge, so the summing-node
-* tie that it drives is open before either array's hold switches close.
-xgap P1 gone1_n P2 gone2_n VSS VSS VDD VDD GAP sky130_fd_sc_hd__o22ai_1
+* summing-node tie, from the fall of one late edge to about 1 ns before the next phase starts
+* Its own RC, shorter than the non-overlap one, ends GAP early because the tie still conducting when a hold
+* switch closes lets the DAC step pull charge from VCM onto the summing plates.
+xrgd1 P1 gd1 VSS sky130_fd_pr__res_high_po_0p35 l=26
+xcgd1 gd1 VSS sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+xigd1 gd1 VSS VSS VDD VDD gd1_n sky130_fd_sc_hd__inv_1
+xrgd2 P2 gd2 VSS sky130_fd_pr__res_high_po_0p35 l=26
+xcgd2 gd2 VSS sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+xigd2 gd2 VSS VSS VDD VDD gd2_n sky130_fd_sc_hd__inv_1
+xgap P1 gd1_n P2 gd2_n VSS VSS VDD VDD GAP sky130_fd_sc_hd__o22ai_1
 
 * wire loads (estimate)
 cwclock clock VSS 3f

@@ -2,10 +2,11 @@ IVERILOG ?= iverilog -g2012
 VVP      ?= vvp -n
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
+LAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all rtl stimulus test test-rtl test-python signoff convert offset overrange en-break clean
+.PHONY: all rtl stimulus layout test test-rtl test-python signoff convert offset offset-mismatch overrange en-break crossings clean
 
-all: rtl stimulus
+all: rtl stimulus layout
 
 rtl: build/rtl/sequencer_cosim.vvp
 
@@ -18,6 +19,12 @@ build/rtl/sequencer_tb.vvp: rtl/sequencer.sv tests/rtl/sequencer_tb.sv
 	$(IVERILOG) -o $@ $^
 
 stimulus: build/benches/vin_fast.inc
+
+# the drawn core and its two blocks, needs KLayout's Python module
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py layout/ota.py layout/devices.py
+	$(LAYOUT_PY) layout/core.py
 
 build/benches/vin_fast.inc: scripts/stimulus.py tests/cases/dc_inputs.csv tests/cases/residue_inputs.csv \
 		tests/cases/overrange_inputs.csv
@@ -50,6 +57,17 @@ overrange: all
 
 en-break: all
 	$(SIGNOFF) sim signoff/adc.toml en_break --corner tt,ss_cold
+
+# nulled OTA offset over the 8 fixed-seed mismatch samples, both speeds, typical and slow cold
+offset-mismatch: all
+	$(SIGNOFF) sim benches/mismatch.toml ota_offset --corner tt,ss_cold -j 2
+
+# each block's shortest bench at the crossings of the ranges
+crossings: all
+	$(SIGNOFF) sim benches/crossings.toml comparator thresholds clock_phases startup stability \
+		--corner ss_cold,ff_hot_low,ss_lowrc,ff_highrc -j 2
+	$(SIGNOFF) sim benches/crossings.toml ota_offset --corner ss_cold,ff_hot_low,ss_lowrc,ff_highrc --at fast=0,1 \
+		--schematic -j 2
 
 clean:
 	rm -rf build

@@ -12,7 +12,11 @@ vclk clksrc 0 pulse(0 {vdd} 0 1n 1n 249n 500n)
 rclk clksrc clk 1k
 ven en 0 pwl(0 0 {ten} 0 {ten + 0.5n} {vdd} {toff} {vdd} {toff + 0.5n} 0)
 
-xdut clk en p1 p1e p2 p2e vddd 0 clock_phases
+xdut clk en p1 p1e p2 p2e gap vddd 0 clock_phases
+
+* GAP drives one gate input in the OTA and its wire
+xlg_1 gap 0 0 vdd vdd ncg_1 sky130_fd_sc_hd__inv_1
+cwg gap 0 20f
 
 * each output drives 12 cell inputs and 30 fF of wire
 xl1_1 p1 0 0 vdd vdd nc1_1 sky130_fd_sc_hd__inv_1
@@ -70,7 +74,7 @@ cw2e p2e 0 30f
 
 .control
 set num_threads=1
-save clk en half p1 p1e p2 p2e vddd#branch
+save clk en half p1 p1e p2 p2e gap vddd#branch
 
 * steady state, CLK falls at 1.75 us and rises at 2 us
 tran 20p 2.1u 0 0.1n
@@ -94,6 +98,15 @@ let t_nonoverlap_ns = 1e9 * min(min(l2_r, e2_r) - l1_f, min(l1_r, e1_r) - l2_f)
 let t_rise_ns = 1e9 * max(max(l2_r, e2_r) - tclk_f, max(l1_r, e1_r) - tclk_r)
 let t_rise_skew_ns = 1e9 * max(abs(l2_r - e2_r), abs(l1_r - e1_r))
 print t_early_ns t_early_min_ns t_gap_ns t_nonoverlap_ns t_rise_ns t_rise_skew_ns
+
+* the summing-node tie must be open before either phase rises
+meas tran g1_r when v(gap)=v(half) rise=1 from=1.7u
+meas tran g1_f when v(gap)=v(half) fall=1 from=1.7u
+meas tran g2_r when v(gap)=v(half) rise=1 from=1.9u
+meas tran g2_f when v(gap)=v(half) fall=1 from=1.9u
+let t_tie_margin_ns = 1e9 * min(min(l2_r, e2_r) - g1_f, min(l1_r, e1_r) - g2_f)
+let t_tie_ns = 1e9 * min(g1_f - g1_r, g2_f - g2_r)
+print t_tie_margin_ns t_tie_ns
 
 * output edges, 10 to 90 percent
 let low = 0.2 * v(half)[0]

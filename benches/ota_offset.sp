@@ -4,6 +4,7 @@ OTA offset nulling with one input device shifted
 .param half={fast ? 250n : 2u}
 .param start=20n
 .param tr=0.2n
+.param shift_mv=12
 .param tend={start + 3*half + 10n + (fast ? 200n : 1.5u)}
 vdd vdd 0 {vdd}
 vcm vcm 0 {vcm}
@@ -46,15 +47,16 @@ sfr2 ron rp close 0 swfb
 .model swfb sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
 .csparam tend={tend}
+.csparam shift_mv={shift_mv}
 .csparam tstep={fast ? 0.5n : 2n}
 
 .control
 set num_threads=1
-* one main input device moved by 12 mV, in both copies
+* one main input device moved by 12 mV (shift_mv), in both copies
 * The instance names are the schematic's, so this bench needs the schematic netlist.
 * The kit's delvto already holds the corner's shift, so the 12 mV is added to it.
 let kit_delvto = @m.xa.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto]
-let moved_delvto = kit_delvto + 0.012
+let moved_delvto = kit_delvto + shift_mv / 1000
 alter @m.xa.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto] = moved_delvto
 alter @m.xr.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto] = moved_delvto
 let moved_mv = (@m.xa.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto] - kit_delvto)*1e3

@@ -4,7 +4,7 @@ PYTHON   ?= python3
 SIGNOFF  ?= signoff
 LAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all rtl stimulus layout test test-rtl test-python signoff convert offset offset-mismatch overrange en-break crossings clean
+.PHONY: python-deps all rtl stimulus layout test test-rtl test-python signoff convert offset offset-mismatch overrange en-break crossings clean
 
 all: rtl stimulus layout
 
@@ -32,7 +32,11 @@ build/benches/vin_fast.inc: scripts/stimulus.py tests/cases/dc_inputs.csv tests/
 
 test: test-python test-rtl
 
-test-python:
+# the measurement scripts and their tests need these
+python-deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+
+test-python: python-deps
 	$(PYTHON) -m pytest -q tests
 
 test-rtl: build/rtl/sequencer_tb.vvp
@@ -42,7 +46,7 @@ signoff: all
 	$(SIGNOFF) run signoff/adc.toml
 
 # the 16 fast inputs at typical, with their codes
-convert: all
+convert: python-deps all
 	$(SIGNOFF) sim signoff/adc.toml conv_fast --corner tt
 	grep '^#' build/signoff/adc.sim.conv_fast/spec/conv_fast/tt/post.log
 

@@ -53,8 +53,9 @@ xcnov2 nov2 VSS sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 xgone2 nov2 VSS VSS VDD VDD gone2_n sky130_fd_sc_hd__inv_1
 
 * summing-node tie, from the fall of one late edge to about 1 ns before the next phase starts
-* Its own RC, shorter than the non-overlap one, ends GAP early because the tie still conducting when a hold
-* switch closes lets the DAC step pull charge from VCM onto the summing plates.
+* Its own RC, shorter than the non-overlap one, ends GAP at least 1 ns before either phase rises. Taken from
+* gone1_n and gone2_n it left only two gate delays, and a tie that still conducts when a hold switch closes
+* joins the summing plates to VCM.
 xrgd1 P1 gd1 VSS sky130_fd_pr__res_high_po_0p35 l=26
 xcgd1 gd1 VSS sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 xigd1 gd1 VSS VSS VDD VDD gd1_n sky130_fd_sc_hd__inv_1

@@ -22,14 +22,16 @@ xc2n3 TN B2N sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 xc2n4 TN B2N sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 
 * input select, the bus carries 800 fF per side
+* The bus joins the output only while a late phase is high. INSEL falls on the CLK edge at which the other array
+* samples the output, and joining a bus still at the input voltage then kicked that sample.
 xselip_n INP INSEL BUSP VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xselip_p INP INSELB BUSP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xselin_n INN INSEL BUSN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xselin_p INN INSELB BUSN VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xselop_n OUTP INSELB BUSP VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xselop_p OUTP INSEL BUSP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xselon_n OUTN INSELB BUSN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xselon_p OUTN INSEL BUSN VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xselop_n OUTP SELO BUSP VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xselop_p OUTP SELOB BUSP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xselon_n OUTN SELO BUSN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xselon_p OUTN SELOB BUSN VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * signal-plate sampling switches, RC under 5 ns with 400 fF at ss_cold
 xs1p_n BUSP SIG B1P VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -108,6 +110,8 @@ xgdm HLD HB L RSTQ VSS VSS VDD VDD DM sky130_fd_sc_hd__a31o_1
 
 * complements for the transmission gates
 xisel INSEL VSS VSS VDD VDD INSELB sky130_fd_sc_hd__inv_1
+xgselo P1 P2 INSELB VSS VSS VDD VDD SELOB sky130_fd_sc_hd__o21ai_1
+xiselo SELOB VSS VSS VDD VDD SELO sky130_fd_sc_hd__inv_1
 xisig SIG VSS VSS VDD VDD SIGB sky130_fd_sc_hd__inv_1
 xitop TOP VSS VSS VDD VDD TOPB sky130_fd_sc_hd__inv_1
 xihld HLD VSS VSS VDD VDD HLDB sky130_fd_sc_hd__inv_1

@@ -136,3 +136,76 @@ Comparator kickback sampled onto the array
   summing plates are open, and the residue error fell to 0.076% (residue bench run at tt, two conversions,
   schematic).
 
+
+Memory from one phase to the next on the summing nodes
+  The residue error was 0.076% at tt (residue bench, schematic with estimated wire loads), and nearly all of it
+  sat in phases with d = 0 that followed d = +1 or -1: +0.91 mV after d = +1 and -0.91 mV after d = -1. In the
+  non-overlap gap both arrays' hold switches are open, so the OTA's inputs float, and the holding array left about
+  9 mV of differential charge on them as its switches opened. The next array to hold took that charge into its
+  feedback capacitor, so about 40 fF of summing-node capacitance times 9 mV showed as 0.9 mV on a 400 fF C1. The
+  OTA's input tie, which was closed only in auto-zero, now also closes in every gap (GAP from clock_phases), and the
+  bench's new figures split the error by the previous decision. At tt err_pct fell to 0.046%, the phase after a
+  +1 then 0 to 0.0001%, and err_after_zero_pct to 0.026%; the remaining error is a gain error of -0.03% (array A)
+  and -0.05% (array B) that is largest for the d = +/-1 phases near full scale, so err_after_dac_pct (0.044%)
+  stays above err_after_zero_pct. The tie first ended on the gate that starts the next phase, two gate delays
+  before a hold switch could close; it now has its own RC and opens 1.0 to 2.2 ns ahead at every corner and
+  crossing (clock_phases bench), which left err_pct at 0.044% (residue bench at tt, schematic without wire loads).
+
+Crossings
+---------
+
+Each block's shortest bench was run once at the crossings of the specification's ranges (`make crossings`, schematic
+blocks, configuration benches/crossings.toml): slow and cold (ss, 1.62 V, -40 C), fast and hot at low supply (ff,
+1.62 V, 85 C, low res and cap), slow devices with fast passives (ss, 1.62 V, -40 C, low res and cap) and fast
+devices with slow passives (ff, 1.98 V, -40 C, high res and cap). Nothing stopped working and no block needed a
+change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss_cold
+     - ff_hot_low
+     - ss_lowrc
+     - ff_highrc
+   * - startup, reference at 2 us (both events, both speeds)
+     - 100%
+     - 100%
+     - 100%
+     - 99.999 to 100%
+   * - thresholds, THH and THL
+     - 0.975, 0.825 V
+     - 0.975, 0.825 V
+     - 0.975, 0.825 V
+     - 0.975, 0.825 V
+   * - comparator, threshold offset (no mismatch)
+     - 2.5 uV
+     - 2.5 uV
+     - 2.5 uV
+     - 2.5 uV
+   * - clock_phases, non-overlap and tie margin before the next phase
+     - 7.07 and 2.17 ns
+     - 3.22 and 1.00 ns
+     - 4.66 and 1.56 ns
+     - 5.05 and 1.55 ns
+   * - ota_offset, nulled offset with 12 mV added, FAST = 0 and 1
+     - 42 and 60 uV
+     - 63 and 48 uV
+     - 52 and 91 uV
+     - 35 and 31 uV
+
+The slow-device, fast-passive crossing is the one that shrinks the gaps made by poly RC delays against gate delays,
+and it still leaves 4.7 ns of non-overlap. The stability bench at the crossings is listed with the extracted core's
+results.
+
+Phase 2 at the mercy of the solver
+  At ss_cold the error of phase 2, the first phase that array B holds, moved by up to 0.035% between gear and
+  trap and between abstol 1e-12 and 1e-14 (-0.033% and +0.017% for the mirror inputs +/-0.5953 V with gear,
+  -0.014% and +0.007% with trap), while every other phase agreed within 0.002%. The charge that B captured at the
+  end of phase 1 already differed by up to 0.17 fC between the runs 3 ns after the edge. INSEL falls on that CLK
+  edge, and array A's select switches then joined A's bus, still at the input voltage, to the output in the same
+  fraction of a nanosecond in which B's summing plates opened, so B sampled a kick whose size hung on the exact
+  order of events. The bus now joins the output only while a late phase (P1 or P2) is high, through a gate of
+  its own in each array, so the join waits for phase 2. The residue bench's first 8 us at ss_cold then gave every
+  per-phase error within 0.0006% between gear and trap, phase 2 at -0.009% and +0.009% for the mirror inputs,
+  and err_pct 0.0152% and 0.0157% (schematic, dev copies of the residue deck).

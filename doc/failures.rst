@@ -209,3 +209,13 @@ Phase 2 at the mercy of the solver
   its own in each array, so the join waits for phase 2. The residue bench's first 8 us at ss_cold then gave every
   per-phase error within 0.0006% between gear and trap, phase 2 at -0.009% and +0.009% for the mirror inputs,
   and err_pct 0.0152% and 0.0157% (schematic, dev copies of the residue deck).
+
+Error along a run of equal decisions at ss_cold
+  With the memory and the phase 2 race gone, the errors at ss_cold follow a static model to within 0.04 mV (fit
+  over every phase of the first 8 us, schematic): about -1 mV per volt of held residue on array A and -0.8 mV on
+  B, and +0.6 mV for each +Vref of DAC level. Along a run of d = +1 the held residue falls from 0.59 to 0.29 V while
+  the DAC term stays, so the error moves from -0.015% to +0.011% (the "growth along the run" seen before, which
+  the phase 2 race had exaggerated). The gain term is partly the OTA's finite gain (the summing nodes read 40 uV
+  for 0.59 V out, so A is about 15,000 and the term -0.3 mV per volt), and the DAC term is partly the threshold
+  ladder's 5.6 uA through the references' 20 Ohm source, which leaves the DAC 0.22 mV short of Vref. The d = 0
+  gain error of -0.24% per volt seen earlier was the summing-node memory and is gone with it.

@@ -7,7 +7,7 @@ vsup vdd 0 {vdd}
 .include $ROOT/circuits/core.sp
 .include $ROOT/circuits/adc_core.sp
 
-* code 700 up to the broken conversion, then code 300
+* code 700 up to the broken conversion, then code 406
 vinp srcp 0 pwl(0 {vcm+0.1104492} 7.4u {vcm+0.1104492} 7.42u {vcm-0.0619629})
 vinn srcn 0 pwl(0 {vcm-0.1104492} 7.4u {vcm-0.1104492} 7.42u {vcm+0.0619629})
 

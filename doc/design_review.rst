@@ -3,9 +3,9 @@ Design review
 
 The plan was read by reviewers who had no part in it, each hunting one kind of failure, and every fault they
 could show with a concrete case is kept here with its fix and the test or run that covers it. A second reading
-of the fixes found rows 10 to 13, and a later reading of the plan found rows 14 to 16. The last column says
-whether that test has been run on the current design, and its result; every figure there is from the schematic
-with estimated wire loads, from the bench named in the row.
+of the fixes found rows 10 to 13, a later reading of the plan found rows 14 to 16, and reading the residue waveforms
+and the first whole runs found rows 17 to 23. The last column says whether that test has been run on the current
+design, and its result, with the bench named and whether the figure is from the schematic or the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -58,14 +58,15 @@ with estimated wire loads, from the bench named in the row.
      - An input beyond full scale left charge in flush phases that reached the next conversion.
      - risks conv rows
      - No flush phases: B is reset and the OTA auto-zeroed in phases 10, 11 and 0.
-     - a make target with +/-0.62 V inputs each followed by mid-scale
-     - not yet
+     - overrange bench (`make overrange`): +/-0.62 V inputs, each followed by mid-scale or an input just inside
+       a threshold
+     - run: codes clip at 1023 and 0, every code exact (0 LSB) at tt and ss_cold (schematic)
    * - 7
      - Phase 10 applied d = +1 whenever b = 1 and doubled a small negative residue in every flush phase.
      - minor
      - Removed with the flush phases.
      - the run of row 6
-     - not yet
+     - run: as row 6
    * - 8
      - conv_slow was costed like conv_fast and would have taken 13 minutes a corner.
      - misses the CI aim
@@ -77,8 +78,11 @@ with estimated wire loads, from the bench named in the row.
        clock left the sequencer running.
      - minor
      - EN low resets the sequencer at once and clears VALID; the release is synchronised.
-     - sequencer testbench cases (EN low in phase 7, a 300 ns EN pulse, a stopped CLK)
-     - run: sequencer testbench passes
+     - sequencer testbench cases (EN low in phase 7, a 300 ns EN pulse, a stopped CLK); en_break bench on
+       transistors (`make en-break`), EN low for 2 us from phase 7
+     - run: sequencer testbench passes; en_break gives no VALID from the broken conversion and an exact first
+       code after it, at tt (EN fell in phase 7) and ss_cold (phase 5, since the release there is one period
+       later) (schematic)
    * - 10
      - A rule by array changed B's reset and A's tracking while their phase was still high, and the stored
        offset correction fell by 10 to 30%.
@@ -131,3 +135,60 @@ with estimated wire loads, from the bench named in the row.
        simulated CLK-to-phase delay at the matching corner.
      - the flow's setup rows
      - not yet (no flow)
+   * - 17
+     - The OTA's inputs float in every non-overlap gap, and the array that has just held leaves charge there
+       (about 9 mV differential after a +1 or -1 decision) that the next holding array takes into C1: +/-0.9 mV,
+       half of the residue limit, in the phase after a +1 or -1 decision.
+     - risks residue
+     - The input tie closes in every gap (GAP from clock_phases) and opens at least 1 ns before either phase
+       rises.
+     - residue bench figures err_after_dac_pct and err_after_zero_pct; clock_phases bench t_tie_margin_ns
+     - run: phase after +1 then 0 from 0.076% to 0.0001% at tt (schematic); tie margin 0.97 to 2.2 ns at the
+       four corners and the crossings
+   * - 18
+     - A slip inside the drawn core moves no figure of a schematic bench, and one in a schematic block is hidden
+       once the core is extracted.
+     - risks the fault checks
+     - The layout fault lives in layout/core.py and is caught by the core's LVS; the circuit fault lives in
+       circuits/bias.sp, which stays a schematic, and is caught by the startup row.
+     - the [[fault]] entries of signoff/core.toml and signoff/adc.toml
+     - run: LVS fails with the planted tab vias; startup reads 397 to 455% at tt with the planted pull-up
+   * - 19
+     - On a loaded machine every conv_fast and conv_slow run passed signoff's 30-minute run limit and was voided,
+       so rows once met gave no figure.
+     - blocks CI
+     - Each long bench sets `minutes` to at least five times its idle CPU time.
+     - signoff/adc.toml [[bench]] entries; the CI run
+     - see the README's run record
+   * - 20
+     - The whole run costs about 220 CPU-minutes of ngspice at idle on the schematic, against 120 before the
+       model's runs, and the extracted core adds about half again a timepoint.
+     - risks CI time
+     - Per-deck solver settings and stop times checked code by code; see the simulation cost notes in
+       doc/failures.rst.
+     - the CI run's summed CPU
+     - see the README's run record
+   * - 21
+     - A cut to the residue deck can move the memory it is meant to show, since the gap and the non-overlap are
+       where the memory arises.
+     - risks residue
+     - Any cut to the residue deck is run both ways at tt and ss_cold, and err_pct, err_after_dac_pct and every
+       per-phase error must agree within 0.005%.
+     - residue deck, gear against trap
+     - run: every per-phase error within 0.0006% between gear and trap at ss_cold (schematic, first 8 us); the
+       residue deck itself is not cut
+   * - 22
+     - The wake bench raised EN at one phase of CLK, and with RDY 0.24 to 0.58 us after EN the worst EN phase
+       gives about 4.6 us at ss_cold against the 4.25 us measured.
+     - risks wake
+     - The bench adds to the measured wake-up the part of the synchroniser's sampling period that RDY's
+       alignment spared, so wake_us is the worst case over EN phase.
+     - wake bench; a sweep of EN's arrival over one CLK period at the four corners
+     - see doc/failures.rst, wake at the worst EN phase
+   * - 23
+     - Phase 2, the first phase that array B holds, moved by up to 0.035% between solvers at ss_cold: INSEL fell
+       on the edge at which B sampled, and A's bus, still at the input voltage, joined the output then.
+     - risks residue
+     - Each array joins its bus to the output only while P1 or P2 is high.
+     - residue deck, gear against trap at ss_cold
+     - run: every per-phase error within 0.0006% (schematic, first 8 us)

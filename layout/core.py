@@ -517,6 +517,13 @@ def draw_cap_array(layout, name="cap_array"):
     pen.cut("via1", TOP_N_TRACK_X["HLD"] - 0.5, tap_y)
     pen.centred("met2", TOP_N_TRACK_X["HLD"] - 0.5, tap_y, 0.28, 0.37)
     pen.cut("via2", TOP_N_TRACK_X["HLD"] - 0.5, tap_y)
+
+    # VSS line and a met3 cover between the plate collectors and the gate tracks. HLD ran beside the TN
+    # collector and its three gap trunks, but beside only one of TP's, and gave TN twice the coupling.
+    shield_x = TOP_N_TRACK_X["HLD"] - 0.5
+    bottom = min(block["TP"][1], block["TN"][1]) - 1.0
+    pen.box("met2", shield_x - 0.14, bottom, shield_x + 0.14, tap_y)
+    pen.box("met3", block["TN"][0] + 0.6, bottom, TOP_N_TRACK_X["TOP"] + 0.35, tap_y + 0.25)
     low, high = min(strip_y["SUMP"], strip_y["SUMN"]) - 0.4, max(strip_y["SUMP"], strip_y["SUMN"]) + 0.4
     pen.box("met3", TOP_P_TRACK_X["HLDB"] - 0.35, low, VCM_RISER_X + 0.17, high)
     pen.box("met3", VCM_RISER_X - 0.17, TRACK_Y["VCM"] - 0.17, VCM_RISER_X + 0.17, y + 0.17)

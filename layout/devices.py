@@ -126,13 +126,13 @@ def _gate_head(cell, xc, y1, y2):
     return (snap(xc), snap(yc))
 
 
-def fingers(cell, x, y, device, w, l, gates, nets, split=None, well=True):
+def fingers(cell, x, y, device, w, l, gates, nets, split=None, well=True, strap="left"):
     """Row of gate fingers on one diffusion: gates[i] names finger i, nets[i] the strip left of it.
 
     (x, y) is the lower left corner of the diffusion, w the width of one finger. Gates are
-    contacted below the diffusion, in one strap with its contact left of the row when every
-    finger has the same gate net, else each finger on its own. Returns {net: [(x, y), ...]} of
-    met1 points that take a via1, and "box" with the outline of the device.
+    contacted below the diffusion, in one strap with its contact on the side named by strap when
+    every finger has the same gate net, else each finger on its own. Returns {net: [(x, y), ...]}
+    of met1 points that take a via1, and "box" with the outline of the device.
     """
     kind, lvt = DEVICES[device]
     if len(nets) != len(gates) + 1:
@@ -158,14 +158,20 @@ def fingers(cell, x, y, device, w, l, gates, nets, split=None, well=True):
             terminals.setdefault(net, []).append(_gate_head(cell, gx + l / 2, *head))
     if split:
         box(cell, "npc", x + sd - 0.2, head[0] - 0.02, x + length - sd + 0.2, head[1] + 0.02)
-    else:
+    elif strap == "left":
         contact = x - 0.275
         box(cell, "poly", contact - 0.165, head[0], x + length - sd, head[1])
         terminals.setdefault(gates[0], []).append(_gate_head(cell, contact, *head))
+    else:
+        contact = x + length + 0.275
+        box(cell, "poly", x + sd, head[0], contact + 0.165, head[1])
+        terminals.setdefault(gates[0], []).append(_gate_head(cell, contact, *head))
 
-    left = x - (0.44 if not split else 0)
+    margin = 0 if split else 0.44
+    left = x - (margin if strap == "left" else 0)
+    right = x + length + (margin if strap == "right" else 0)
     _implant(cell, kind, x, y, x + length, y + w, lvt, well)
-    terminals["box"] = (snap(left - 0.3), snap(y - 0.6), snap(x + length + 0.3), snap(y + w + 0.3))
+    terminals["box"] = (snap(left - 0.3), snap(y - 0.6), snap(right + 0.3), snap(y + w + 0.3))
     return terminals
 
 

@@ -11,6 +11,11 @@ PITCH = 0.68
 KEEP = 0.42
 SHIELD = "VSS"
 TRUNK_PITCH = 1.05
+INPUT_TRUNK_X = 33.6
+# channels of the summing and storage nets, whose every neighbour must be the same on both sides
+ISLAND_CHANNELS = ("inputs", "switches")
+# gate drives of the input ties and storage switches, each with a second trunk at the mirror x
+TWINS = ("tie", "tie_b", "store", "store_b")
 
 
 class Router:
@@ -20,20 +25,30 @@ class Router:
     to its net's track. Nets that reach more than one channel get a met4 trunk at a fixed x.
     """
 
-    def __init__(self, cell):
+    def __init__(self, cell, pairs=None, twins=()):
         self.cell = cell
+        self.pairs = pairs or {}
+        self.twins = set(twins)
         self.channels = {}
         self.trunks = []
         self.tracks = {}
         self.ports = []
         self.blocked = []
 
-    def channel(self, name, top, order):
-        self.channels[name] = {"top": top, "order": list(order), "stubs": [], "reach": {}}
+    def channel(self, name, top, order, symmetric=False):
+        """With symmetric, a net that has no mirror partner gets a track that reaches as far left as right."""
+        self.channels[name] = {"top": top, "order": list(order), "stubs": [], "reach": {}, "symmetric": symmetric}
+
+    def slot(self, name, net):
+        """Index of a net's track; an entry "SP/SN" is one track shared by two nets that never overlap."""
+        for index, entry in enumerate(self.channels[name]["order"]):
+            if net in entry.split("/"):
+                return index
+        return None
 
     def track_y(self, name, net):
         found = self.channels[name]
-        return snap(found["top"] - 0.4 - found["order"].index(net) * PITCH)
+        return snap(found["top"] - 0.4 - self.slot(name, net) * PITCH)
 
     def bottom(self, name):
         found = self.channels[name]
@@ -47,17 +62,18 @@ class Router:
         """Extend a track to x, for a trunk or a port."""
         self.channels[name]["reach"].setdefault(net, []).append(snap(x))
 
-    def trunk(self, net, x, ends=(), highest=False):
+    def trunk(self, net, x, ends=(), highest=False, only=None):
         """A met4 trunk of a net at x over every channel that holds the net, and on to the y of ends.
 
         With highest, the trunk meets only the highest channel of the net, and the router gives
-        the net its own trunk between channels as well.
+        the net its own trunk between channels as well. With only, it meets just the channels named,
+        which makes a shield beside another trunk.
         """
-        self.trunks.append((net, snap(x), [snap(y) for y in ends], highest))
+        self.trunks.append((net, snap(x), [snap(y) for y in ends], highest, tuple(only or ())))
 
     def port(self, name, net, edges):
         """Carry a net's track in a channel out to the given x of the block's edges and label it there."""
-        if net not in self.channels[name]["order"]:
+        if self.slot(name, net) is None:
             self.channels[name]["order"].append(net)
         for x in edges:
             self.reach(name, net, x)
@@ -67,15 +83,23 @@ class Router:
         """Keep the trunks that the router places out of a rectangle (a capacitor's top plate)."""
         self.blocked.append((x1, y1, x2, y2))
 
-    def _free(self, net, centre, low, high, limits):
+    def _open(self, x, low, high, limits):
+        if not limits[0] <= x <= limits[1]:
+            return False
+        if any(x1 - 0.2 < x < x2 + 0.2 and low < y2 and high > y1 for x1, y1, x2, y2 in self.blocked):
+            return False
+        return all(abs(x - ox) >= TRUNK_PITCH or high < olow or low > ohigh for _, ox, olow, ohigh in self._placed)
+
+    def _free(self, net, centre, low, high, limits, partner=None):
+        """The free x nearest centre; with a partner's (low, high), -x must be free for it too."""
         for step in range(400):
             for x in (centre + step * 0.35, centre - step * 0.35):
                 x = snap(x)
-                if not limits[0] <= x <= limits[1]:
+                if not self._open(x, low, high, limits):
                     continue
-                if any(x1 - 0.2 < x < x2 + 0.2 and low < y2 and high > y1 for x1, y1, x2, y2 in self.blocked):
-                    continue
-                if all(abs(x - ox) >= TRUNK_PITCH or high < olow or low > ohigh for _, ox, olow, ohigh in self._placed):
+                if partner is None:
+                    return x
+                if abs(x) >= TRUNK_PITCH / 2 and self._open(-x, *partner, limits):
                     return x
         raise ValueError(f"no room for the trunk of {net}")
 
@@ -91,7 +115,7 @@ class Router:
         xs = {}
         for name, found in self.channels.items():
             for net, x, y in found["stubs"]:
-                if net not in found["order"]:
+                if self.slot(name, net) is None:
                     raise ValueError(f"{net} has no track in channel {name}")
                 spans.setdefault(net, set()).add(name)
                 xs.setdefault(net, []).append(x)
@@ -99,32 +123,51 @@ class Router:
                 spans.setdefault(net, set()).add(name)
         guard = [y for name in self.channels for y in self.shields(name)]
 
-        def met(net, highest):
+        def met(net, highest, only=()):
             names = sorted(spans.get(net, ()), key=lambda name: self.track_y(name, net))
+            if only:
+                return [name for name in names if name in only]
             return names[-1:] if highest else names
 
-        def heights(net, ends=(), highest=False):
-            ys = [self.track_y(name, net) for name in met(net, highest)] + list(ends)
-            return ys + guard if net == SHIELD and not highest else ys
+        def heights(net, ends=(), highest=False, only=()):
+            ys = [self.track_y(name, net) for name in met(net, highest, only)] + list(ends)
+            return ys + guard if net == SHIELD and not highest and not only else ys
+
+        def needs_trunk(net):
+            return (len(spans[net]) >= 2 or (net == SHIELD and guard)) and net not in fixed
 
         self._placed = []
-        for net, x, ends, highest in self.trunks:
-            ys = heights(net, ends, highest)
+        for net, x, ends, highest, only in self.trunks:
+            ys = heights(net, ends, highest, only)
             for other, ox, olow, ohigh in self._placed:
                 if other != net and abs(x - ox) < TRUNK_PITCH - 0.35 and min(ys) < ohigh and max(ys) > olow:
                     raise ValueError(f"trunks of {net} and {other} clash at x = {x}")
             self._placed.append((net, x, min(ys), max(ys)))
-        fixed = {net for net, _, _, highest in self.trunks if not highest}
-        for net in sorted(spans, key=lambda net: -len(spans[net])):
-            if (len(spans[net]) < 2 and not (net == SHIELD and guard)) or net in fixed:
+        fixed = {net for net, _, _, highest, only in self.trunks if not highest and not only}
+
+        # mirror pairs, and twins with themselves, get trunks at x and -x, so that each side sees the
+        # same neighbours
+        done = set()
+        for net in sorted(spans, key=lambda net: (net not in self.twins, -len(spans[net]))):
+            if net in done or not needs_trunk(net):
                 continue
             ys = heights(net)
             centre = sorted(xs.get(net, [0]))[len(xs.get(net, [0])) // 2]
+            partner = net if net in self.twins else self.pairs.get(net)
+            if partner in spans and needs_trunk(partner):
+                other = heights(partner)
+                x = self._free(net, centre, min(ys), max(ys), limits, (min(other), max(other)))
+                self._placed.append((net, x, min(ys), max(ys)))
+                self._placed.append((partner, -x, min(other), max(other)))
+                self.trunks += [(net, x, [], False, ()), (partner, -x, [], False, ())]
+                done |= {net, partner}
+                continue
             x = self._free(net, centre, min(ys), max(ys), limits)
             self._placed.append((net, x, min(ys), max(ys)))
-            self.trunks.append((net, x, [], False))
-        for net, x, ends, highest in self.trunks:
-            for name in met(net, highest):
+            self.trunks.append((net, x, [], False, ()))
+            done.add(net)
+        for net, x, ends, highest, only in self.trunks:
+            for name in met(net, highest, only):
                 self.reach(name, net, x)
 
         for name, found in self.channels.items():
@@ -146,6 +189,9 @@ class Router:
             for net, reach in extent.items():
                 ty = self.track_y(name, net)
                 low, high = min(reach), max(reach)
+                if found["symmetric"] and net not in self.pairs and net != SHIELD:
+                    high = max(abs(low), abs(high))
+                    low = -high
                 if high - low < 0.5:
                     low, high = (low + high) / 2 - 0.25, (low + high) / 2 + 0.25
                 box(self.cell, "m3", low - 0.2, ty - TRACK["m3"] / 2, high + 0.2, ty + TRACK["m3"] / 2)
@@ -155,17 +201,18 @@ class Router:
             order = found["order"]
             for ty in self.shields(name):
                 index = round((found["top"] - 0.4 - ty) / PITCH)
-                beside = [self.tracks.get((name, net)) for net in order[max(0, index - 1):index + 2]]
+                beside = [self.tracks.get((name, net)) for entry in order[max(0, index - 1):index + 2]
+                          for net in entry.split("/")]
                 reach = [end for track in beside if track for end in track[:2]]
-                reach += [x for net, x, _, highest in self.trunks if net == SHIELD and not highest]
+                reach += [x for net, x, _, highest, only in self.trunks if net == SHIELD and not highest and not only]
                 box(self.cell, "m3", min(reach) - 0.2, ty - TRACK["m3"] / 2, max(reach) + 0.2, ty + TRACK["m3"] / 2)
-                for net, x, _, highest in self.trunks:
-                    if net == SHIELD and not highest:
+                for net, x, _, highest, only in self.trunks:
+                    if net == SHIELD and not highest and not only:
                         centred(self.cell, "via3", x, ty, 0.2)
 
-        for net, x, ends, highest in self.trunks:
-            tracks = [self.track_y(name, net) for name in met(net, highest)]
-            ys = heights(net, ends, highest)
+        for net, x, ends, highest, only in self.trunks:
+            tracks = [self.track_y(name, net) for name in met(net, highest, only)]
+            ys = heights(net, ends, highest, only)
             if len(ys) < 2:
                 continue
             wire(self.cell, "m4", x, min(ys), x, max(ys))
@@ -202,17 +249,20 @@ def dummies(item):
 
 
 def mirrored(item, names):
+    """The item drawn as its mirror image with p and n nets exchanged, gate strap on the other side."""
     swap = lambda net: names.get(net, net)  # noqa: E731
     return dict(item, gates=[swap(net) for net in reversed(item["gates"])],
-                nets=[swap(net) for net in reversed(item["nets"])])
+                nets=[swap(net) for net in reversed(item["nets"])],
+                strap="left" if item.get("strap", "left") == "right" else "right")
 
 
 def _extent(item):
+    """Offset of the diffusion from the item's left edge, and the item's width."""
     split = len(set(item["gates"])) > 1
     sd = 0.34 if not split else max(0.34, snap(0.84 - item["l"]))
     length = len(item["gates"]) * (item["l"] + sd) + sd
     margin = 0 if split else 0.44
-    return margin, margin + length
+    return (margin if item.get("strap", "left") == "left" else 0), margin + length
 
 
 def _kind(item):
@@ -227,13 +277,13 @@ def place_row(cell, router, channel, y, items, gap=1.0, split_gap=2.4):
     for before, after in zip(items, items[1:]):
         gaps.append(gap if _kind(before) == _kind(after) else split_gap)
     total = sum(widths) + sum(gaps)
-    x = -total / 2
+    x = -total / 2 - gaps[0] / 2
     groups = []
     for item, width, space in zip(items, widths, gaps):
         x += space
         margin, _ = _extent(item)
         found = fingers(cell, snap(x + margin), y, item["device"], item["w"], item["l"], item["gates"],
-                        item["nets"], well=False)
+                        item["nets"], well=False, strap=item.get("strap", "left"))
         for net, points in found.items():
             if net != "box":
                 for point in points:
@@ -247,7 +297,7 @@ def place_row(cell, router, channel, y, items, gap=1.0, split_gap=2.4):
     top = y
     for group in groups:
         strip = snap(group["top"] + 0.35)
-        left, right = snap(group["left"] - 0.8), snap(group["right"] + 0.2)
+        left, right = snap(group["left"] - 0.5), snap(group["right"] + 0.5)
         tap(cell, left, strip, "n" if group["kind"] == "p" else "p", right - left, well=False)
         if group["kind"] == "p":
             box(cell, "nwell", left - 0.18, y - 0.18, right + 0.18, strip + 0.41 + 0.18)
@@ -345,10 +395,10 @@ def rows():
         ("sinks", bottom, ["VSS", "OUTP", "OUTN", "sinkp", "sinkn", "ncp", "ncn", "CMG", "PRE", "CMD", "IBO",
                             "IBX"]),
         ("bias", bias, ["VSS", "IBO", "IBX", "tail", "pb", "pc", "xb", "fpt", "fnt", "nsp", "nsn"]),
-        ("inputs", inputs, ["SP", "SN", "VSS", "INP", "VSS", "INN", "VSS", "foldp", "foldn", "tail", "nsp",
+        ("inputs", inputs, ["SP/SN", "VSS", "INP", "VSS", "INN", "VSS", "foldp", "foldn", "tail", "nsp",
                               "nsn"]),
-        ("switches", switches, ["SP", "SN", "VSS", "INP", "INN", "VSS", "AZP", "AZN", "VCM", "store",
-                                "store_b", "tie", "tie_b", "VDD"]),
+        ("switches", switches, ["SP/SN", "VSS", "VDD", "VCM", "tie", "tie_b", "store", "store_b", "VSS",
+                                "INP/INN", "VSS", "AZP", "AZN"]),
         ("boosters", boosters, None),
         ("sources", sources, None),
         ("cascodes", cascodes, None),
@@ -393,18 +443,26 @@ def draw_ota(layout):
     """Draw cell "ota" into a layout; returns the cell and {port: [(x, y), ...]} of its labels on met3."""
     from devices import res_high_po, mim, stdcell
     cell = layout.create_cell("ota")
-    router = Router(cell)
+    router = Router(cell, SIDE, TWINS)
     plan = rows()
     y = 0.0
     spans = []
+    storage = {}
     for name, items, order in plan:
         nets = nets_of(items)
-        order = list(order or []) + [net for net in nets if net not in (order or [])]
+        given = {net for entry in order or [] for net in entry.split("/")}
+        order = list(order or []) + [net for net in nets if net not in given]
         tracks = len(order)
-        router.channel(name, y + 0.4 + (tracks - 1) * PITCH + 0.4, order)
+        router.channel(name, y + 0.4 + (tracks - 1) * PITCH + 0.4, order, symmetric=name in ISLAND_CHANNELS)
         base = snap(y + 0.8 + (tracks - 1) * PITCH + 0.75)
         top, span = place_row(cell, router, name, base, items)
         spans.append(span)
+        if name == "switches":
+            # Trunks that come down to the gate tracks must keep off a storage track and its trunk,
+            # which they would pass on one side only.
+            for net in ("SP", "SN"):
+                xs = [x for other, x, _ in router.channels[name]["stubs"] if other == net] + [storage[net]]
+                router.block(min(xs) - 0.6, router.bottom(name), max(xs) + 0.6, router.track_y(name, net))
         y = top + 0.6
         if name == "inputs":
             # degeneration resistor on its own row, away from diffusion
@@ -423,10 +481,17 @@ def draw_ota(layout):
                 cap = mim(cell, x0, y + 1.0, 17, 17, tab="left" if sign < 0 else "right")
                 via(cell, *cap["bottom"], "m3", "m4")
                 router.trunk(net, cap["top"][0])
+                storage[net] = cap["top"][0]
                 router.trunk("VSS", cap["bottom"][0], [cap["bottom"][1]])
                 plate = cap["box"]
                 router.block(plate[0] - 2.5, plate[1], plate[2] + 2.5, plate[3])
             y = snap(y + 1.0 + 17 + 0.14 + 1.3)
+
+            # input trunks at the mirror x of each other, each between two VSS shields
+            for net, sign in (("INP", -1), ("INN", 1)):
+                router.trunk(net, sign * INPUT_TRUNK_X)
+                for offset in (-TRUNK_PITCH, TRUNK_PITCH):
+                    router.trunk("VSS", sign * INPUT_TRUNK_X + offset, only=ISLAND_CHANNELS)
 
     # switch drivers
     widths = [WIDTH[name.split("__")[1]] for name, _ in CELLS]

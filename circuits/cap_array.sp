@@ -22,14 +22,14 @@ xc2n3 TN B2N sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 xc2n4 TN B2N sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 
 * input select, the bus carries 800 fF per side
-xselip_n INP INSEL BUSP VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xselip_p INP INSELB BUSP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xselin_n INN INSEL BUSN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xselin_p INN INSELB BUSN VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xselop_n OUTP INSELB BUSP VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xselop_p OUTP INSEL BUSP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xselon_n OUTN INSELB BUSN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xselon_p OUTN INSEL BUSN VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xselip_n INP INSQ BUSP VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xselip_p INP INSQB BUSP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xselin_n INN INSQ BUSN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xselin_p INN INSQB BUSN VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xselop_n OUTP INSQB BUSP VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xselop_p OUTP INSQ BUSP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xselon_n OUTN INSQB BUSN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xselon_p OUTN INSQ BUSN VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * signal-plate sampling switches, RC under 5 ns with 400 fF at ss_cold
 xs1p_n BUSP SIG B1P VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -106,8 +106,15 @@ xgdp HLD H VSS VSS VDD VDD DP sky130_fd_sc_hd__and2_1
 xgdn HLD LB VSS VSS VDD VDD DN sky130_fd_sc_hd__and2_1
 xgdm HLD HB L RSTQ VSS VSS VDD VDD DM sky130_fd_sc_hd__a31o_1
 
+* input select, passed on only while P2 is high
+* The select changes on the CLK edge that ends phase 1, before the other array's summing plates open, and
+* the bus still at VIN then pulled the output that it was sampling by up to 18 mV. The latch holds the
+* change back until P2 rises, after those plates have opened.
+xgsq P2 PRE VSS VSS VDD VDD INSG sky130_fd_sc_hd__or2_1
+xlsq INSEL INSG VSS VSS VDD VDD INSQ sky130_fd_sc_hd__dlxtp_1
+
 * complements for the transmission gates
-xisel INSEL VSS VSS VDD VDD INSELB sky130_fd_sc_hd__inv_1
+xisel INSQ VSS VSS VDD VDD INSQB sky130_fd_sc_hd__inv_1
 xisig SIG VSS VSS VDD VDD SIGB sky130_fd_sc_hd__inv_1
 xitop TOP VSS VSS VDD VDD TOPB sky130_fd_sc_hd__inv_1
 xihld HLD VSS VSS VDD VDD HLDB sky130_fd_sc_hd__inv_1

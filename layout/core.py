@@ -161,10 +161,13 @@ def draw_cap_block(pen):
         pen.box("met4", start, yc - TRUNK / 2, collector + 0.3, yc + TRUNK / 2)
         pen.cut("via3", collector, yc)
         ends[net].append(yc)
+    # both collectors span the rows of all five trunks, so that TP's is as long as TN's
+    low = min(min(ends["TP"]), min(ends["TN"]))
+    high = max(max(ends["TP"]), max(ends["TN"]))
     for net in ("TP", "TN"):
         collector = right + COLLECTOR_X[net]
-        pen.box("met3", collector - 0.3, min(ends[net]) - 0.3, collector + 0.3, max(ends[net]) + 0.3)
-        ends[net] = (collector, min(ends[net]), max(ends[net]))
+        pen.box("met3", collector - 0.3, low - 0.3, collector + 0.3, high + 0.3)
+        ends[net] = (collector, low, high)
 
     # dummy ring: each unit's top plate joins its bottom plate on an outward tab, then VSS on met1
     ring_inner = 1.0
@@ -280,16 +283,16 @@ SWITCH_GAP_X = 30.0
 
 # (top, width, strips, NMOS gates, PMOS gates)
 CHAINS = [
-    (-9.4, 8, ["INP", "BUSP", "OUTP"], ["INSEL", "INSELB"], ["INSELB", "INSEL"]),
+    (-9.4, 8, ["INP", "BUSP", "OUTP"], ["INSQ", "INSQB"], ["INSQB", "INSQ"]),
     (-12.6, 6, ["OUTP", "B1P", "BUSP", "B2P", "VREFP", "B2N", "BUSN", "B1N", "OUTN"],
      ["HLD", "SIG", "SIG", "DP", "DN", "SIG", "SIG", "HLD"],
      ["HLDB", "SIGB", "SIGB", "DPB", "DNB", "SIGB", "SIGB", "HLDB"]),
     (-20.8, 2, ["B1P", "VCM", "B1N"], ["RSTQ", "RSTQ"], ["RSTB", "RSTB"]),
     (-23.97, 6, ["VCM", "B2P", "VREFN", "B2N", "VCM"], ["DM", "DN", "DP", "DM"], ["DMB", "DNB", "DPB", "DMB"]),
-    (-28.82, 8, ["OUTN", "BUSN", "INN"], ["INSELB", "INSEL"], ["INSEL", "INSELB"]),
+    (-28.82, 8, ["OUTN", "BUSN", "INN"], ["INSQB", "INSQ"], ["INSQ", "INSQB"]),
 ]
-N_TRACKS = ["HLD", "SIG", "DP", "DN", "DM", "RSTQ", "INSEL", "INSELB"]
-P_TRACKS = ["HLDB", "SIGB", "DPB", "DNB", "DMB", "RSTB", "INSELB", "INSEL"]
+N_TRACKS = ["HLD", "SIG", "DP", "DN", "DM", "RSTQ", "INSQ", "INSQB"]
+P_TRACKS = ["HLDB", "SIGB", "DPB", "DNB", "DMB", "RSTB", "INSQB", "INSQ"]
 N_TRACK_X = {net: 20.5 - 0.6 * k for k, net in enumerate(N_TRACKS)}
 P_TRACK_X = {net: 39.5 + 0.6 * k for k, net in enumerate(P_TRACKS)}
 SWITCH_TOP, SWITCH_BOTTOM = -8.4, -32.3
@@ -313,8 +316,10 @@ LOGIC = [
     ("xgtop", "a221o_1", {"A1": "P1E", "A2": "SAMP1", "B1": "P2E", "B2": "SAMP2", "C1": "RSTQ", "X": "TOP"}),
     ("xghld", "a22o_1", {"A1": "P1", "A2": "HOLD1", "B1": "P2", "B2": "HOLD2", "X": "HLD"}),
     ("xgck", "a22o_1", {"A1": "P1E", "A2": "SAMP1", "B1": "P2E", "B2": "SAMP2", "X": "CKS"}),
+    ("xgsq", "or2_1", {"A": "P2", "B": "PRE", "X": "INSG"}),
     ("xck1", "dlygate4sd3_1", {"A": "CKS", "X": "CKD1"}),
     ("xck2", "dlygate4sd3_1", {"A": "CKD1", "X": "CKD2"}),
+    ("xlsq", "dlxtp_1", {"D": "INSEL", "GATE": "INSG", "Q": "INSQ"}),
     ("xck3", "clkinv_2", {"A": "CKD2", "Y": "CKC"}),
     ("xhl1", "nand2_1", {"A": "UOP", "B": "HB", "Y": "H"}),
     ("xhl2", "nand2_1", {"A": "UON", "B": "H", "Y": "HB"}),
@@ -325,7 +330,7 @@ LOGIC = [
     ("xgdp", "and2_1", {"A": "HLD", "B": "H", "X": "DP"}),
     ("xgdn", "and2_1", {"A": "HLD", "B": "LB", "X": "DN"}),
     ("xgdm", "a31o_1", {"A1": "HLD", "A2": "HB", "A3": "L", "B1": "RSTQ", "X": "DM"}),
-    ("xisel", "inv_1", {"A": "INSEL", "Y": "INSELB"}),
+    ("xisel", "inv_1", {"A": "INSQ", "Y": "INSQB"}),
     ("xisig", "inv_1", {"A": "SIG", "Y": "SIGB"}),
     ("xitop", "inv_1", {"A": "TOP", "Y": "TOPB"}),
     ("xihld", "inv_1", {"A": "HLD", "Y": "HLDB"}),
@@ -347,17 +352,19 @@ def kit_pins(layout, name):
     """Pin name to the (x, y) offset where an mcon fits on the pin's li1, nearest mid-height."""
     cell = layout.cell("sky130_fd_sc_hd__" + name)
     li = db.Region(cell.begin_shapes_rec(layout.find_layer(67, 20)))
+    metal = db.Region(cell.begin_shapes_rec(layout.find_layer(68, 20)))
     pins = {}
     for shape in cell.shapes(layout.find_layer(67, 5)).each():
         if not shape.is_text():
             continue
         pin, x = shape.text.string, shape.text.x
         best = pins.get(pin)
-        # the met1 pad must stay 0.14 um off both rails
+        # the met1 pad must stay 0.14 um off both rails and off the cell's own met1
         for step in range(0, 33):
             y = 540 + step * 50
             cut = db.Region(db.Box(x - 85, y - 85, x + 85, y + 85))
-            if (cut - li).is_empty():
+            pad = db.Region(db.Box(x - 270, y - 300, x + 270, y + 300))
+            if (cut - li).is_empty() and (pad & metal).is_empty():
                 score = abs(y - 1190)
                 if best is None or score < best[2]:
                     best = (x / 1000, y / 1000, score)
@@ -488,11 +495,15 @@ def draw_cap_array(layout, name="cap_array"):
         jumper(pen, head_x, head_y, TOP_N_TRACK_X[net])
     for net, head_x, head_y in found["p"]:
         jumper(pen, head_x, head_y, TOP_P_TRACK_X[net])
+    strip_y = {net: chain_strip_y(top, k) for k, net in enumerate(nets)}
+
+    # Every gate track runs on past the top strip, so that a plate or summing wire above the chain
+    # crosses it just as its partner below does.
+    beyond = strip_y[nets[0]] + 0.35
     for side, tracks, heads_found in (("n", TOP_N_TRACK_X, found["n"]), ("p", TOP_P_TRACK_X, found["p"])):
         for net, x in tracks.items():
             ys = [y for gate, _, y in heads_found if gate == net]
-            gate_span[("top" + side, net)] = (x, min(ys), max(ys))
-    strip_y = {net: chain_strip_y(top, k) for k, net in enumerate(nets)}
+            gate_span[("top" + side, net)] = (x, min(ys), beyond)
     n_left = TOP_GAP_X - CHAIN_GAP / 2 - width
     p_right = TOP_GAP_X + CHAIN_GAP / 2 + width
     for net in ("TP", "TN"):
@@ -565,7 +576,6 @@ def draw_cap_array(layout, name="cap_array"):
     for net, _, _, _ in pins:
         if net not in BOTTOM_PORTS and net not in ("CKC", "HI", "LO"):
             upper_nets.add(net)
-    upper_nets.add("INSEL")
     spans = {}
     for net, x, _, _ in pins:
         if net in upper_nets:
@@ -590,7 +600,7 @@ def draw_cap_array(layout, name="cap_array"):
         pen.box("met2", x - 0.14, upper[net] - 0.185, x + 0.14, high + 0.16)
         pen.cut("via2", x, upper[net])
 
-    lower_nets = {"P1", "P2", "P1E", "P2E", "SAMP1", "SAMP2"}
+    lower_nets = {"P1", "P2", "P1E", "P2E", "SAMP1", "SAMP2", "PRE"}
     spans = {}
     for net, x, _, _ in pins:
         if net in lower_nets:

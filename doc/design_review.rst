@@ -189,6 +189,7 @@ design, and its result, with the bench named and whether the figure is from the 
      - Phase 2, the first phase that array B holds, moved by up to 0.035% between solvers at ss_cold: INSEL fell
        on the edge at which B sampled, and A's bus, still at the input voltage, joined the output then.
      - risks residue
-     - Each array joins its bus to the output only while P1 or P2 is high.
+     - A latch in each array passes INSEL on only while P2 is high, after the other array's summing plates
+       have opened.
      - residue deck, gear against trap at ss_cold
      - run: every per-phase error within 0.0006% (schematic, first 8 us)

@@ -20,6 +20,6 @@ let vin = v(srcp) - v(srcn)
 wrdata conv.txt vin valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 let timepoints = length(time)
 print timepoints
-rusage trantime
+rusage totiter accept rejected trantime
 .endc
 .end

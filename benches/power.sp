@@ -27,6 +27,6 @@ meas tran iavg avg i(vsup) from=$&tstart to=$&tstop
 let supply_uw = -iavg * supply * 1e6
 let timepoints = length(time)
 print supply_uw timepoints
-rusage trantime
+rusage totiter accept rejected trantime
 .endc
 .end

@@ -20,6 +20,6 @@ meas tran ioff avg i(vsup) from=16u to=26u
 let current_na = -ioff * 1e9
 let timepoints = length(time)
 print current_na timepoints
-rusage trantime
+rusage totiter accept rejected trantime
 .endc
 .end

@@ -77,6 +77,6 @@ print ibo_ua ibx_ua bias_supply_ua total_supply_ua powerdown_na
 
 let timepoints = length(time)
 print timepoints
-rusage totiter trantime
+rusage totiter accept rejected trantime
 .endc
 .end

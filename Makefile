@@ -3,7 +3,7 @@ VVP      ?= vvp -n
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
 
-.PHONY: all rtl stimulus test test-rtl test-python signoff convert offset clean
+.PHONY: all rtl stimulus test test-rtl test-python signoff convert offset wake-sweep clean
 
 all: rtl stimulus
 
@@ -42,6 +42,10 @@ convert: all
 offset:
 	$(SIGNOFF) sim signoff/adc.toml ota_offset --corner tt --schematic --at fast=1
 	$(SIGNOFF) sim signoff/adc.toml ota_offset --corner tt --schematic --at fast=0
+
+# wake bench with EN moved over one CLK period at every corner, finer where RDY meets a CLK edge
+wake-sweep: all
+	$(PYTHON) scripts/wake_sweep.py --corners tt,ss_hot,ss_cold,ff_cold -j 4
 
 clean:
 	rm -rf build

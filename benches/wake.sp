@@ -1,7 +1,10 @@
 wake: enable to the first correct code at 333 kS/s after 100 us of power-down, no initial conditions
 
-.param tclk=500n fastpin=1 ten=100u tdis=1
+* en_delay moves EN against CLK for the phase sweep
+.param en_delay=0
+.param tclk=500n fastpin=1 ten={100u + en_delay} tdis=1
 .csparam supply={vdd}
+.csparam delay={en_delay}
 vsup vdd 0 {vdd}
 .include $ROOT/benches/harness.inc
 .include $ROOT/circuits/core.sp
@@ -17,16 +20,18 @@ set num_threads=1
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-save srcp srcn en valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 outp outn a_hold1
+save srcp srcn en clk rdy pre valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 outp outn a_hold1
+let enable = 100u + delay
+let stop = enable + 16u
 * a 10 ns maximum step, because 100 us of power-down at 2 ns would double the run time
-tran 0.5n 116u 0 10n
+tran 0.5n $&stop 0 10n
 let half = supply / 2
-meas tran tphase1 when v(a_hold1)=$&half rise=1 from=100u
+meas tran tphase1 when v(a_hold1)=$&half rise=1 from=$&enable
 let tcm = tphase1 + 125n
 let vocm = (v(outp) + v(outn)) / 2
 meas tran cm_phase1_v find vocm at=$&tcm
 let vin = v(srcp) - v(srcn)
-wrdata conv.txt vin en valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
+wrdata conv.txt vin en clk rdy pre valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 let timepoints = length(time)
 print cm_phase1_v timepoints
 rusage totiter accept rejected trantime

@@ -55,14 +55,24 @@ def column(table, name):
     return table[name]
 
 
-def rising_edges(time, signal, threshold):
+def crossings(time, signal, threshold, rising=True, sampled=False):
+    """Threshold crossings, interpolated, or at the first timepoint past the threshold as an adc_bridge sees them."""
     high = signal > threshold
+    moves = ~high[:-1] & high[1:] if rising else high[:-1] & ~high[1:]
     edges = []
-    for index in np.nonzero(~high[:-1] & high[1:])[0]:
+    for index in np.nonzero(moves)[0]:
         t0, t1 = time[index], time[index + 1]
         v0, v1 = signal[index], signal[index + 1]
-        edges.append(t0 + (threshold - v0) * (t1 - t0) / (v1 - v0))
+        edges.append(t1 if sampled else t0 + (threshold - v0) * (t1 - t0) / (v1 - v0))
     return edges
+
+
+def rising_edges(time, signal, threshold):
+    return crossings(time, signal, threshold, rising=True)
+
+
+def falling_edges(time, signal, threshold):
+    return crossings(time, signal, threshold, rising=False)
 
 
 def value_at(time, signal, when):
@@ -151,6 +161,36 @@ def wake_time(results, enable, period, vref=VREF, tolerance=2):
     if good_from is None:
         raise MeasureError("the last conversion is wrong")
     return good_from + 5 * period - enable
+
+
+def release_alignment(table, enable, period, vdd):
+    """RDY rising, and the rising CLK edge whose synchroniser stage first took it, after EN rose.
+
+    The sequencer leaves reset (PRE falls) on the falling CLK edge after the one that took RDY, so that edge is the
+    last rising CLK edge before PRE falls. RDY and CLK are timed as the bridges into the sequencer see them, at the
+    first timepoint past the threshold."""
+    time = column(table, "time")
+    threshold = vdd / 2
+    releases = [edge for edge in falling_edges(time, column(table, "pre"), threshold) if edge > enable]
+    if not releases:
+        raise MeasureError("PRE never falls after EN rose")
+    clocks = [edge for edge in crossings(time, column(table, "clk"), threshold, sampled=True)
+              if enable < edge < releases[0]]
+    if not clocks:
+        raise MeasureError("no rising CLK edge between EN rising and the release")
+    taken = clocks[-1]
+    ready = [edge for edge in crossings(time, column(table, "rdy"), threshold, sampled=True) if enable < edge <= taken]
+    if not ready:
+        raise MeasureError("RDY does not rise between EN rising and the CLK edge that released the sequencer")
+    if taken - ready[-1] > 1.01 * period:
+        raise MeasureError(f"RDY rose {(taken - ready[-1]) * 1e9:.1f} ns before the CLK edge that released the "
+                           "sequencer, more than a clock period")
+    return ready[-1], taken
+
+
+def worst_phase_wake(wake, ready, taken, period):
+    """The wake-up time had RDY risen just after a CLK edge, so that the synchroniser waited a whole period."""
+    return wake + max(0.0, period - (taken - ready))
 
 
 def residue_phases(table, period, vdd, vref=VREF):
@@ -248,8 +288,14 @@ def main(argv=None):
             results = conversions(table, period, vdd)
             for sample, level, code in results:
                 print(f"# t={sample * 1e6:9.3f} us vin={level:+.6f} V code={code:4d} ideal={ideal_code(level, vref):4d}")
-            wake = wake_time(results, enable_time(table, vdd), period, vref)
-            print(f"wake_us = {wake * 1e6:.4f}")
+            enable = enable_time(table, vdd)
+            wake = wake_time(results, enable, period, vref)
+            ready, taken = release_alignment(table, enable, period, vdd)
+            print(f"rdy_us = {(ready - enable) * 1e6:.4f}")
+            print(f"sync_wait_us = {(taken - ready) * 1e6:.4f}")
+            print(f"wake_measured_us = {wake * 1e6:.4f}")
+            # RDY's edge is resolved to a few nanoseconds, so the figure is rounded up to 10 ns.
+            print(f"wake_us = {math.ceil(worst_phase_wake(wake, ready, taken, period) * 1e8 - 1e-6) / 100:.2f}")
         else:
             records = residue_phases(table, period, vdd, vref)
             for conversion, phase, last, decision, previous, error in records:

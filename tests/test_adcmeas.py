@@ -155,3 +155,101 @@ def test_moving_input_fails():
     table["vin"] += 1e-3 * np.sin(table["time"] * 2 * math.pi / 1e-6)
     with pytest.raises(adcmeas.MeasureError, match="moves"):
         adcmeas.conversions(table, PERIOD, VDD)
+
+
+def release_record(ready, enable=1.0e-6, stop=4e-6, glitch=None):
+    """CLK rising at 250 ns + k T, EN and RDY stepping high, PRE falling half a period after the edge that took RDY."""
+    time = np.arange(0.0, stop, 0.5e-9)
+    clock_high = ((time - PERIOD / 2) % PERIOD) < PERIOD / 2
+    taken = PERIOD / 2 + math.ceil((ready - PERIOD / 2) / PERIOD) * PERIOD
+    rdy = time >= ready
+    if glitch is not None:
+        rdy |= (time >= glitch[0]) & (time < glitch[1])
+    return {
+        "time": time,
+        "clk": VDD * clock_high,
+        "en": VDD * (time >= enable),
+        "rdy": VDD * rdy,
+        "pre": VDD * (time < taken + PERIOD / 2),
+    }
+
+
+def test_release_alignment_finds_the_edge_that_took_rdy():
+    ready, taken = adcmeas.release_alignment(release_record(1.3e-6), 1.0e-6, PERIOD, VDD)
+    assert ready == pytest.approx(1.3e-6, abs=1e-9)
+    assert taken == pytest.approx(1.75e-6, abs=1e-9)
+    ready, taken = adcmeas.release_alignment(release_record(1.74e-6), 1.0e-6, PERIOD, VDD)
+    assert taken - ready == pytest.approx(10e-9, abs=1e-9)
+
+
+def test_release_alignment_takes_the_last_rdy_edge():
+    table = release_record(1.3e-6, glitch=(1.1e-6, 1.15e-6))
+    ready, _ = adcmeas.release_alignment(table, 1.0e-6, PERIOD, VDD)
+    assert ready == pytest.approx(1.3e-6, abs=1e-9)
+    table = release_record(1.3e-6, glitch=(1.4e-6, 1.45e-6))
+    table["rdy"][(table["time"] >= 1.3e-6) & (table["time"] < 1.4e-6)] = 0.0
+    ready, _ = adcmeas.release_alignment(table, 1.0e-6, PERIOD, VDD)
+    assert ready == pytest.approx(1.4e-6, abs=1e-9)
+
+
+def test_release_alignment_times_rdy_as_the_bridge_sees_it():
+    # RDY crosses VDD/2 at 1.3 us on a ramp, but the first timepoint above it is 4 ns later
+    table = release_record(1.30e-6)
+    table["rdy"] = np.clip((table["time"] - 1.29e-6) / 20e-9, 0.0, 1.0) * VDD
+    keep = (table["time"] < 1.298e-6) | (table["time"] > 1.3035e-6)
+    table = {name: values[keep] for name, values in table.items()}
+    ready, taken = adcmeas.release_alignment(table, 1.0e-6, PERIOD, VDD)
+    assert ready == pytest.approx(1.304e-6, abs=0.1e-9)
+    assert taken - ready == pytest.approx(446e-9, abs=0.1e-9)
+
+
+def test_worst_phase_adds_the_wait_that_was_spared():
+    # RDY 450 ns before the edge spares 50 ns; 10 ns before it spares 490 ns
+    assert adcmeas.worst_phase_wake(4.0e-6, 1.3e-6, 1.75e-6, PERIOD) == pytest.approx(4.05e-6, abs=1e-12)
+    assert adcmeas.worst_phase_wake(4.0e-6, 1.74e-6, 1.75e-6, PERIOD) == pytest.approx(4.49e-6, abs=1e-12)
+    # RDY seen one timepoint late missed the edge that it crossed just before: that alignment is the worst
+    assert adcmeas.worst_phase_wake(4.0e-6, 1.249e-6, 1.75e-6, PERIOD) == pytest.approx(4.0e-6, abs=1e-12)
+
+
+def test_release_alignment_fails_without_its_events():
+    table = release_record(1.3e-6)
+    table["pre"][:] = VDD
+    with pytest.raises(adcmeas.MeasureError, match="PRE never falls"):
+        adcmeas.release_alignment(table, 1.0e-6, PERIOD, VDD)
+    table = release_record(1.3e-6)
+    table["rdy"][:] = 0.0
+    with pytest.raises(adcmeas.MeasureError, match="RDY does not rise"):
+        adcmeas.release_alignment(table, 1.0e-6, PERIOD, VDD)
+    table = release_record(1.3e-6)
+    table["pre"] = VDD * (table["time"] < 3.0e-6)
+    with pytest.raises(adcmeas.MeasureError, match="more than a clock period"):
+        adcmeas.release_alignment(table, 1.0e-6, PERIOD, VDD)
+    table = release_record(1.3e-6)
+    del table["clk"]
+    with pytest.raises(adcmeas.MeasureError, match="no column clk"):
+        adcmeas.release_alignment(table, 1.0e-6, PERIOD, VDD)
+
+
+def test_wake_mode_prints_the_worst_phase(tmp_path, monkeypatch, capsys):
+    good = adcmeas.ideal_code(0.1)
+    table = waveform([0.1] * 3, codes=[good + 4, good, good], start=1.25e-6)
+    record = release_record(0.6037e-6, enable=0.3e-6, stop=table["time"][-1] + 1e-9)
+    for name in ("clk", "en", "rdy", "pre"):
+        table[name] = np.interp(table["time"], record["time"], record[name])
+    names = ["time"] + [name for name in table if name != "time"]
+    path = tmp_path / "conv.txt"
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*(table[name] for name in names)):
+            handle.write(" ".join(f"{value:.12g}" for value in row) + "\n")
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_VREFP", "1.2")
+    monkeypatch.setenv("SIGNOFF_VREFN", "0.6")
+    assert adcmeas.main(["wake", "--data", str(path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if not line.startswith("#"))
+    # second conversion: phase 10 at 1.25 us + 6 T, CODE 6.5 T later; RDY, first seen at 0.604 us, waits 146 ns
+    # for the 0.75 us edge, and 7.554 us is rounded up
+    measured = 1.25e-6 + 6 * PERIOD + 6.5 * PERIOD - 0.3e-6
+    assert float(printed["wake_measured_us"]) == pytest.approx(measured * 1e6, abs=1e-4)
+    assert float(printed["sync_wait_us"]) == pytest.approx(0.146, abs=1e-4)
+    assert printed["wake_us"] == "7.56"

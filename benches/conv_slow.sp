@@ -7,6 +7,9 @@ vsup vdd 0 {vdd}
 .include $ROOT/circuits/core.sp
 .include $ROOT/circuits/adc_core.sp
 
+* Trap and device bypass left every code as gear gave it at tt and ss_cold, for about a third less CPU.
+.option method=trap bypass=1
+
 .control
 set num_threads=1
 * XSPICE drops trtol to 1 when A devices are present, which only makes the steps smaller
@@ -14,8 +17,9 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save srcp srcn valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
-let stop = 18u + 8 * 24u
-tran 2n $&stop 0 10n
+* the last VALID comes at 198 us, or a period later at a corner whose bias is slower
+let stop = 12u + 8 * 24u
+tran 2n $&stop 0 40n
 let vin = v(srcp) - v(srcn)
 wrdata conv.txt vin valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 let timepoints = length(time)

@@ -8,6 +8,9 @@ vsup vdd 0 {vdd}
 .include $ROOT/circuits/core.sp
 .include $ROOT/circuits/adc_core.sp
 
+* Trap and device bypass moved the power by 0.02% against gear, at both speeds, tt and ss_cold.
+.option method=trap bypass=1
+
 * mid-scale input
 vinp srcp 0 {vcm}
 vinn srcn 0 {vcm}
@@ -18,7 +21,8 @@ set num_threads=1
 set xtrtol=7
 save valid vsup#branch
 let half = supply / 2
-let stop = 9 * 6 * period
+* the average ends at the fourth VALID, about 26 periods in
+let stop = 5 * 6 * period
 let tmax = period / 250
 tran 0.5n $&stop 0 $&tmax
 meas tran tstart when v(valid)=$&half rise=2

@@ -6,6 +6,9 @@ vsup vdd 0 pwl(0 0 10u {vdd})
 .include $ROOT/circuits/core.sp
 .include $ROOT/circuits/adc_core.sp
 
+* Trap and device bypass left every code as gear gave it at tt and ss_cold.
+.option method=trap bypass=1
+
 * code 700
 vinp srcp 0 {vcm+0.1104492}
 vinn srcn 0 {vcm-0.1104492}

@@ -10,6 +10,10 @@ vsup vdd 0 {vdd}
 .include $ROOT/circuits/core.sp
 .include $ROOT/circuits/adc_core.sp
 
+* Trap, device bypass and the 25 ns maximum step below left every code and the figure as gear at 10 ns gave them,
+* at tt and ss_cold, for about half the CPU.
+.option method=trap bypass=1
+
 * an input away from every threshold, code 300
 vinp srcp 0 {vcm-0.1239258}
 vinn srcn 0 {vcm+0.1239258}
@@ -23,8 +27,8 @@ set wr_vecnames
 save srcp srcn en clk rdy pre valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 outp outn a_hold1
 let enable = 100u + delay
 let stop = enable + 16u
-* a 10 ns maximum step, because 100 us of power-down at 2 ns would double the run time
-tran 0.5n $&stop 0 10n
+* the power-down takes half of the points at any maximum step below 25 ns
+tran 0.5n $&stop 0 25n
 let half = supply / 2
 meas tran tphase1 when v(a_hold1)=$&half rise=1 from=$&enable
 let tcm = tphase1 + 125n

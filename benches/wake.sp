@@ -27,7 +27,7 @@ set wr_vecnames
 save srcp srcn en clk rdy pre valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 outp outn a_hold1
 let enable = 100u + delay
 let stop = enable + 16u
-* the power-down takes half of the points at any maximum step below 25 ns
+* most power-down points are maximum steps, 10,000 of them at 10 ns
 tran 0.5n $&stop 0 25n
 let half = supply / 2
 meas tran tphase1 when v(a_hold1)=$&half rise=1 from=$&enable

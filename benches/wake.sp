@@ -10,8 +10,7 @@ vsup vdd 0 {vdd}
 .include $ROOT/circuits/core.sp
 .include $ROOT/circuits/adc_core.sp
 
-* Trap, device bypass and the 25 ns maximum step below left every code and the figure as gear at 10 ns gave them,
-* at tt and ss_cold, for about half the CPU.
+* Trap and device bypass left every code and the figure as gear gave them at tt and ss_cold.
 .option method=trap bypass=1
 
 * an input away from every threshold, code 300
@@ -27,8 +26,9 @@ set wr_vecnames
 save srcp srcn en clk rdy pre valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 outp outn a_hold1
 let enable = 100u + delay
 let stop = enable + 16u
-* most power-down points are maximum steps, 10,000 of them at 10 ns
-tran 0.5n $&stop 0 25n
+* RDY's edge must fall in several steps, since the worst-phase figure rests on its timing. With a 25 ns maximum
+* step it rose within one, and the figure moved by 20 ns with the EN phase.
+tran 0.5n $&stop 0 10n
 let half = supply / 2
 meas tran tphase1 when v(a_hold1)=$&half rise=1 from=$&enable
 let tcm = tphase1 + 125n

@@ -164,7 +164,7 @@ def wake_time(results, enable, period, vref=VREF, tolerance=2):
 
 
 def release_alignment(table, enable, period, vdd):
-    """RDY rising, and the rising CLK edge whose synchroniser stage first took it, after EN rose.
+    """RDY rising, the rising CLK edge whose synchroniser stage first took it, and the step that carried RDY over.
 
     The sequencer leaves reset (PRE falls) on the falling CLK edge after the one that took RDY, so that edge is the
     last rising CLK edge before PRE falls. RDY and CLK are timed as the bridges into the sequencer see them, at the
@@ -185,12 +185,16 @@ def release_alignment(table, enable, period, vdd):
     if taken - ready[-1] > 1.01 * period:
         raise MeasureError(f"RDY rose {(taken - ready[-1]) * 1e9:.1f} ns before the CLK edge that released the "
                            "sequencer, more than a clock period")
-    return ready[-1], taken
+    index = int(np.searchsorted(time, ready[-1]))
+    return ready[-1], taken, time[index] - time[index - 1]
 
 
-def worst_phase_wake(wake, ready, taken, period):
-    """The wake-up time had RDY risen just after a CLK edge, so that the synchroniser waited a whole period."""
-    return wake + max(0.0, period - (taken - ready))
+def worst_phase_wake(wake, ready, taken, period, step=0.0):
+    """The wake-up time had RDY risen just after a CLK edge, so that the synchroniser waited a whole period.
+
+    RDY's crossing is known only to within the step that carried it over the threshold, and at another EN phase the
+    bridge may see it that much later, so the step is added too."""
+    return wake + max(0.0, period - (taken - ready)) + step
 
 
 def residue_phases(table, period, vdd, vref=VREF):
@@ -290,12 +294,13 @@ def main(argv=None):
                 print(f"# t={sample * 1e6:9.3f} us vin={level:+.6f} V code={code:4d} ideal={ideal_code(level, vref):4d}")
             enable = enable_time(table, vdd)
             wake = wake_time(results, enable, period, vref)
-            ready, taken = release_alignment(table, enable, period, vdd)
+            ready, taken, step = release_alignment(table, enable, period, vdd)
             print(f"rdy_us = {(ready - enable) * 1e6:.4f}")
+            print(f"rdy_step_us = {step * 1e6:.4f}")
             print(f"sync_wait_us = {(taken - ready) * 1e6:.4f}")
             print(f"wake_measured_us = {wake * 1e6:.4f}")
-            # RDY's edge is resolved to a few nanoseconds, so the figure is rounded up to 10 ns.
-            print(f"wake_us = {math.ceil(worst_phase_wake(wake, ready, taken, period) * 1e8 - 1e-6) / 100:.2f}")
+            worst = worst_phase_wake(wake, ready, taken, period, step)
+            print(f"wake_us = {math.ceil(worst * 1e8 - 1e-6) / 100:.2f}")
         else:
             records = residue_phases(table, period, vdd, vref)
             for conversion, phase, last, decision, previous, error in records:

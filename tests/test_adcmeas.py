@@ -175,20 +175,21 @@ def release_record(ready, enable=1.0e-6, stop=4e-6, glitch=None):
 
 
 def test_release_alignment_finds_the_edge_that_took_rdy():
-    ready, taken = adcmeas.release_alignment(release_record(1.3e-6), 1.0e-6, PERIOD, VDD)
+    ready, taken, step = adcmeas.release_alignment(release_record(1.3e-6), 1.0e-6, PERIOD, VDD)
+    assert step == pytest.approx(0.5e-9, abs=1e-12)
     assert ready == pytest.approx(1.3e-6, abs=1e-9)
     assert taken == pytest.approx(1.75e-6, abs=1e-9)
-    ready, taken = adcmeas.release_alignment(release_record(1.74e-6), 1.0e-6, PERIOD, VDD)
+    ready, taken, _ = adcmeas.release_alignment(release_record(1.74e-6), 1.0e-6, PERIOD, VDD)
     assert taken - ready == pytest.approx(10e-9, abs=1e-9)
 
 
 def test_release_alignment_takes_the_last_rdy_edge():
     table = release_record(1.3e-6, glitch=(1.1e-6, 1.15e-6))
-    ready, _ = adcmeas.release_alignment(table, 1.0e-6, PERIOD, VDD)
+    ready, _, _ = adcmeas.release_alignment(table, 1.0e-6, PERIOD, VDD)
     assert ready == pytest.approx(1.3e-6, abs=1e-9)
     table = release_record(1.3e-6, glitch=(1.4e-6, 1.45e-6))
     table["rdy"][(table["time"] >= 1.3e-6) & (table["time"] < 1.4e-6)] = 0.0
-    ready, _ = adcmeas.release_alignment(table, 1.0e-6, PERIOD, VDD)
+    ready, _, _ = adcmeas.release_alignment(table, 1.0e-6, PERIOD, VDD)
     assert ready == pytest.approx(1.4e-6, abs=1e-9)
 
 
@@ -198,17 +199,19 @@ def test_release_alignment_times_rdy_as_the_bridge_sees_it():
     table["rdy"] = np.clip((table["time"] - 1.29e-6) / 20e-9, 0.0, 1.0) * VDD
     keep = (table["time"] < 1.298e-6) | (table["time"] > 1.3035e-6)
     table = {name: values[keep] for name, values in table.items()}
-    ready, taken = adcmeas.release_alignment(table, 1.0e-6, PERIOD, VDD)
+    ready, taken, step = adcmeas.release_alignment(table, 1.0e-6, PERIOD, VDD)
     assert ready == pytest.approx(1.304e-6, abs=0.1e-9)
     assert taken - ready == pytest.approx(446e-9, abs=0.1e-9)
+    assert step == pytest.approx(6.5e-9, abs=0.1e-9)
 
 
 def test_worst_phase_adds_the_wait_that_was_spared():
     # RDY 450 ns before the edge spares 50 ns; 10 ns before it spares 490 ns
     assert adcmeas.worst_phase_wake(4.0e-6, 1.3e-6, 1.75e-6, PERIOD) == pytest.approx(4.05e-6, abs=1e-12)
     assert adcmeas.worst_phase_wake(4.0e-6, 1.74e-6, 1.75e-6, PERIOD) == pytest.approx(4.49e-6, abs=1e-12)
-    # RDY seen one timepoint late missed the edge that it crossed just before: that alignment is the worst
-    assert adcmeas.worst_phase_wake(4.0e-6, 1.249e-6, 1.75e-6, PERIOD) == pytest.approx(4.0e-6, abs=1e-12)
+    # a wait of a whole period adds nothing, and the step that carried RDY over is added
+    assert adcmeas.worst_phase_wake(4.0e-6, 1.25e-6, 1.75e-6, PERIOD) == pytest.approx(4.0e-6, abs=1e-12)
+    assert adcmeas.worst_phase_wake(4.0e-6, 1.3e-6, 1.75e-6, PERIOD, 10e-9) == pytest.approx(4.06e-6, abs=1e-12)
 
 
 def test_release_alignment_fails_without_its_events():

@@ -4,7 +4,7 @@ PYTHON   ?= python3
 SIGNOFF  ?= signoff
 LAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: python-deps all rtl stimulus layout test test-rtl test-python signoff convert offset offset-mismatch overrange en-break crossings clean
+.PHONY: python-deps all rtl stimulus layout test test-rtl test-python signoff convert offset offset-mismatch overrange en-break crossings wake-sweep clean
 
 all: rtl stimulus layout
 
@@ -72,6 +72,10 @@ crossings: all
 		--corner ss_cold,ff_hot_low,ss_lowrc,ff_highrc -j 2
 	$(SIGNOFF) sim benches/crossings.toml ota_offset --corner ss_cold,ff_hot_low,ss_lowrc,ff_highrc --at fast=0,1 \
 		--schematic -j 2
+
+# wake bench with EN moved over one CLK period at every corner, finer where RDY meets a CLK edge
+wake-sweep: all
+	$(PYTHON) scripts/wake_sweep.py --corners tt,ss_hot,ss_cold,ff_cold -j 4
 
 clean:
 	rm -rf build

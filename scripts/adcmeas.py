@@ -55,14 +55,24 @@ def column(table, name):
     return table[name]
 
 
-def rising_edges(time, signal, threshold):
+def crossings(time, signal, threshold, rising=True, sampled=False):
+    """Threshold crossings, interpolated, or at the first timepoint past the threshold as an adc_bridge sees them."""
     high = signal > threshold
+    moves = ~high[:-1] & high[1:] if rising else high[:-1] & ~high[1:]
     edges = []
-    for index in np.nonzero(~high[:-1] & high[1:])[0]:
+    for index in np.nonzero(moves)[0]:
         t0, t1 = time[index], time[index + 1]
         v0, v1 = signal[index], signal[index + 1]
-        edges.append(t0 + (threshold - v0) * (t1 - t0) / (v1 - v0))
+        edges.append(t1 if sampled else t0 + (threshold - v0) * (t1 - t0) / (v1 - v0))
     return edges
+
+
+def rising_edges(time, signal, threshold):
+    return crossings(time, signal, threshold, rising=True)
+
+
+def falling_edges(time, signal, threshold):
+    return crossings(time, signal, threshold, rising=False)
 
 
 def value_at(time, signal, when):
@@ -181,6 +191,40 @@ def enable_break(table, period, vdd, vref=VREF):
     return phase, len(broken), abs(code - ideal_code(level, vref))
 
 
+def release_alignment(table, enable, period, vdd):
+    """RDY rising, the rising CLK edge whose synchroniser stage first took it, and the step that carried RDY over.
+
+    The sequencer leaves reset (PRE falls) on the falling CLK edge after the one that took RDY, so that edge is the
+    last rising CLK edge before PRE falls. RDY and CLK are timed as the bridges into the sequencer see them, at the
+    first timepoint past the threshold."""
+    time = column(table, "time")
+    threshold = vdd / 2
+    releases = [edge for edge in falling_edges(time, column(table, "pre"), threshold) if edge > enable]
+    if not releases:
+        raise MeasureError("PRE never falls after EN rose")
+    clocks = [edge for edge in crossings(time, column(table, "clk"), threshold, sampled=True)
+              if enable < edge < releases[0]]
+    if not clocks:
+        raise MeasureError("no rising CLK edge between EN rising and the release")
+    taken = clocks[-1]
+    ready = [edge for edge in crossings(time, column(table, "rdy"), threshold, sampled=True) if enable < edge <= taken]
+    if not ready:
+        raise MeasureError("RDY does not rise between EN rising and the CLK edge that released the sequencer")
+    if taken - ready[-1] > 1.01 * period:
+        raise MeasureError(f"RDY rose {(taken - ready[-1]) * 1e9:.1f} ns before the CLK edge that released the "
+                           "sequencer, more than a clock period")
+    index = int(np.searchsorted(time, ready[-1]))
+    return ready[-1], taken, time[index] - time[index - 1]
+
+
+def worst_phase_wake(wake, ready, taken, period, step=0.0):
+    """The wake-up time had RDY risen just after a CLK edge, so that the synchroniser waited a whole period.
+
+    RDY's crossing is known only to within the step that carried it over the threshold, and at another EN phase the
+    bridge may see it that much later, so the step is added too."""
+    return wake + max(0.0, period - (taken - ready)) + step
+
+
 def residue_phases(table, period, vdd, vref=VREF):
     """One record per residue phase: (conversion, phase, previous decision, decision, previous residue, error).
 
@@ -276,8 +320,15 @@ def main(argv=None):
             results = conversions(table, period, vdd)
             for sample, level, code in results:
                 print(f"# t={sample * 1e6:9.3f} us vin={level:+.6f} V code={code:4d} ideal={ideal_code(level, vref):4d}")
-            wake = wake_time(results, enable_time(table, vdd), period, vref)
-            print(f"wake_us = {wake * 1e6:.4f}")
+            enable = enable_time(table, vdd)
+            wake = wake_time(results, enable, period, vref)
+            ready, taken, step = release_alignment(table, enable, period, vdd)
+            print(f"rdy_us = {(ready - enable) * 1e6:.4f}")
+            print(f"rdy_step_us = {step * 1e6:.4f}")
+            print(f"sync_wait_us = {(taken - ready) * 1e6:.4f}")
+            print(f"wake_measured_us = {wake * 1e6:.4f}")
+            worst = worst_phase_wake(wake, ready, taken, period, step)
+            print(f"wake_us = {math.ceil(worst * 1e8 - 1e-6) / 100:.2f}")
         elif args.mode == "break":
             for sample, level, code in conversions(table, period, vdd):
                 print(f"# t={sample * 1e6:9.3f} us vin={level:+.6f} V code={code:4d} ideal={ideal_code(level, vref):4d}")

@@ -116,7 +116,7 @@ xlsq INSEL INSG VSS VSS VDD VDD INSQ sky130_fd_sc_hd__dlxtp_1
 * complements for the transmission gates
 xisel INSQ VSS VSS VDD VDD INSQB sky130_fd_sc_hd__inv_1
 xisig SIG VSS VSS VDD VDD SIGB sky130_fd_sc_hd__inv_1
-xitop TOP VSS VSS VDD VDD TOPB sky130_fd_sc_hd__inv_1
+xitop TOP VSS VSS VDD VDD TOPB sky130_fd_sc_hd__inv_4
 xihld HLD VSS VSS VDD VDD HLDB sky130_fd_sc_hd__inv_1
 xirst RSTQ VSS VSS VDD VDD RSTB sky130_fd_sc_hd__inv_1
 xidp DP VSS VSS VDD VDD DPB sky130_fd_sc_hd__inv_1

@@ -332,7 +332,7 @@ LOGIC = [
     ("xgdm", "a31o_1", {"A1": "HLD", "A2": "HB", "A3": "L", "B1": "RSTQ", "X": "DM"}),
     ("xisel", "inv_1", {"A": "INSQ", "Y": "INSQB"}),
     ("xisig", "inv_1", {"A": "SIG", "Y": "SIGB"}),
-    ("xitop", "inv_1", {"A": "TOP", "Y": "TOPB"}),
+    ("xitop", "inv_4", {"A": "TOP", "Y": "TOPB"}),
     ("xihld", "inv_1", {"A": "HLD", "Y": "HLDB"}),
     ("xirst", "inv_1", {"A": "RSTQ", "Y": "RSTB"}),
     ("xidp", "inv_1", {"A": "DP", "Y": "DPB"}),

@@ -136,3 +136,76 @@ Comparator kickback sampled onto the array
   summing plates are open, and the residue error fell to 0.076% (residue bench run at tt, two conversions,
   schematic).
 
+
+Drawn core
+----------
+
+Every figure in this section is from the residue bench on the extracted core at tt (`signoff sim signoff/adc.toml
+residue --corner tt --samples 0`) unless a corner is named. The constants are each array's fitted constant error,
+and the millivolt figures are output-referred.
+
+Offset of 1.4 to 1.6 mV from unequal coupling onto the summing islands
+  The first extracted core gave err_pct 0.390%, with constants of 0.122% on array A and 0.139% on array B (1.44
+  and 1.61 mV a phase), where the schematic gives under 0.001%. Any charge that a switching net puts on SUMP,
+  SUMN or a top plate after its switch opens stays on the island, and the p and n sides cancel only if they
+  couple equally. `scripts/coupling.py` lists every such coupling from the extracted netlist, p beside n (run it
+  on build/extracted/core.spice after `signoff extract signoff/core.toml core`), and it showed three unequal
+  groups. In the OTA every single-gate device had its gate contact on its left, so on the
+  mirrored half the tie and storage gate stubs ran beside the INN and SN stubs (SUMP took 0.49 fF from tie and
+  SUMN 0.13 fF, SP 0.40 fF from tie and SN 0.06 fF). The tie, storage and supply trunks also came down across
+  the storage and input tracks of one side only. In each array the HLD met2 track ran beside the TN collector
+  and three of its gap trunks but beside only one of TP's (0.26 fF on TN, 0.11 fF on TP).
+
+  The OTA's right half is now drawn as the mirror image of its left half, with each gate strap on the outer
+  side and every row centred on the centre line. Mirror pairs get trunks at x and -x, and tie, tie_b, store and
+  store_b each get a second trunk at the mirror x. In the switch channel the gate tracks lie above the storage
+  and input tracks, so no trunk that comes down to them crosses an island track, and SP/SN and INP/INN share one
+  track each where their spans do not overlap. The input trunks have a VSS trunk on each side. In each array a
+  VSS met2 line and a met3 cover sit between the plate collectors and the HLD and TOP tracks, and the top chain's
+  gate tracks run past its top strip so that the wires above and below it cross them alike. The largest
+  difference between a switching net's coupling to a p and an n island net fell from 0.36 fF to 0.01 fF. The
+  constants fell to 0.025% (A) and 0.034% (B), but err_pct only to 0.298%, set by phase 2.
+
+Input select moving the output in phase 2
+  Phase 2, array B's first hold, then had an error of -2.8 mV per DAC decision. The sequencer changes A_INSEL on
+  the CLK edge that ends phase 1, and the select switches joined A's bus, still at VIN, to the output 0.3 ns
+  before B's summing plates opened. With the extracted bus the output moved by up to 18 mV at that instant
+  (waveforms saved from a copy of the residue deck). The schematic has the same race, at about 0.5 mV. cap_array
+  now passes INSEL to the select switches through a latch that is transparent while P2 or PRE is high, so the
+  bus changes only once P2 has risen, after the other array's plates have opened. err_pct fell to 0.085%, with
+  constants of 0.007% (A) and 0.012% (B). The schematic with the latch gives 0.044%, as before.
+
+Unequal plate totals
+  TN has three gap trunks, two of them beside the VSS dummy rows, and TP two, so TN carried 3.9 fF more wiring
+  capacitance than TP. A common-mode shift of the island in hold turns such a difference into a differential
+  charge. TP's collector now spans the same rows as TN's, which brings the difference to 2.0 fF. With the summing
+  nets added, the hold islands differ by 1.4 fF in 85 fF. err_pct 0.076%, constants 0.004% (A) and 0.010% (B).
+
+Slow TOPB edge
+  The extracted TOPB net (14 fF of wiring and two 6 um gates) rose about 0.5 ns after TOP fell, so each summing
+  plate stayed tied through its PMOS while the NMOS charge had already left. TOPB is now driven by an inv_4. The
+  slope errors fell from -0.013% and -0.023% to 0.000% and -0.007%, and err_after_dac_pct from 0.058% to 0.044%.
+  err_pct is 0.081% (constants 0.004% and 0.010%), set by phase 1.
+
+  With every change above, the extracted core gives:
+
+  ======================  ================  ================  ================
+  Run                     err_pct           A constant        B constant
+  ======================  ================  ================  ================
+  tt                      0.081%            0.004%            0.010%
+  ss_cold                 0.056%            0.000%            0.006%
+  ff_cold                 0.132%            0.001%            0.011%
+  tt, 8 mismatch samples  0.067 to 0.101%   -0.013 to 0.055%  -0.032 to 0.047%
+  ======================  ================  ================  ================
+
+  ss_hot and the ss_cold mismatch samples were not run on this layout.
+
+Phase 1 error (open)
+  Phase 1, array A's hold of the input sample, still has an error that the other phases do not: -0.4 mV common
+  to all four conversions (-0.8 mV at ff_cold) and a part that grows faster than the input, +0.25 mV at +0.595 V
+  and -0.97 mV at -0.595 V (+0.13 and -1.58 mV at ff_cold). It sets err_pct at tt and ff_cold. The summing-node
+  error at the end of phase 1 is the same as in phase 3, so the charge on the island differs. The first extracted
+  core had the same pattern beside its larger constants, and the stronger TOPB driver did not change it, so it
+  comes neither from the couplings above nor from the switch skew. Phase 1 is the only hold whose charge was
+  sampled from VIN through the 1 kOhm source and the select switch rather than from the OTA, and we suspect the
+  input sample. It is not resolved.

@@ -166,6 +166,11 @@ Offset of 1.4 to 1.6 mV from unequal coupling onto the summing islands
   difference between a switching net's coupling to a p and an n island net fell from 0.36 fF to 0.01 fF. The
   constants fell to 0.025% (A) and 0.034% (B), but err_pct only to 0.298%, set by phase 2.
 
+  The top plates still couple more to the other side's bottom plates on the p side (1.6 fF from TP to each of
+  B1N and B2N) than on the n side (0.95 fF). Those plates are driven in hold, and each top plate sees its C1 and
+  C2 partners alike (1.618 and 1.603 fF, 0.951 and 0.931 fF), so the coupling scales C1 and C2 of a side by the
+  same factor. The C2/C1 ratio moves by under 0.005% on either side, which we left as it is.
+
 Input select moving the output in phase 2
   Phase 2, array B's first hold, then had an error of -2.8 mV per DAC decision. The sequencer changes A_INSEL on
   the CLK edge that ends phase 1, and the select switches joined A's bus, still at VIN, to the output 0.3 ns

@@ -4,7 +4,7 @@ PYTHON   ?= python3
 SIGNOFF  ?= signoff
 LAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: python-deps all rtl stimulus layout test test-rtl test-python signoff convert offset offset-mismatch overrange en-break crossings wake-sweep clean
+.PHONY: python-deps all rtl stimulus layout test test-rtl test-python signoff convert offset offset-mismatch overrange en-break crossings wake-sweep layout-png clean
 
 all: rtl stimulus layout
 
@@ -76,6 +76,10 @@ crossings: all
 # wake bench with EN moved over one CLK period at every corner, finer where RDY meets a CLK edge
 wake-sweep: all
 	$(PYTHON) scripts/wake_sweep.py --corners tt,ss_hot,ss_cold,ff_cold -j 4
+
+# picture of the drawn core for the README (doc/layout_core.png is committed)
+layout-png: layout
+	$(LAYOUT_PY) scripts/layout_png.py build/gds/core.gds doc/layout_core.png
 
 clean:
 	rm -rf build

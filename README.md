@@ -30,47 +30,55 @@ on the PDK's devices, and the sequencer is synthesisable SystemVerilog that runs
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, simulated in ngspice 45 by the CI sign-off run
-of commit 90c822f in a clean clone (`signoff run signoff/adc.toml`, SIGNOFF OPEN, 34 minutes for the spec check on
-8 cores), with the bench named; the ss_cold mismatch samples come from an earlier `signoff sim` of the residue
-bench at ss_cold, on the same analog circuits before the sequencer's release was shortened. No block is drawn yet, so nothing here is extracted, and the real-number model is
-not built.
-The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C).
+The core (the OTA and both arrays with their switches and drivers) is drawn by `layout/core.py`, passes DRC and LVS
+in `signoff/core.toml`, and every converter bench of `signoff/adc.toml` simulates its extracted netlist (capacitance
+only); the comparators, thresholds, bias and phase generator stay schematics. The corners are tt (1.8 V, 27 C),
+ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). Figures marked CI come from the CI run
+named below the table; the others name their own `signoff sim` run on this machine.
 
-| Row | Limit | Figure | Bench and corners |
+| Row | Limit | Figure | Source |
 |---|---|---|---|
-| conv_fast_tt, conv_fast: code error, 16 inputs at 333 kS/s | 1 LSB at tt, 2 LSB | 0 LSB at every corner | conv_fast, four corners |
-| conv_slow_tt, conv_slow: code error, 8 inputs at 41.7 kS/s | 1 LSB at tt, 2 LSB | 0 LSB at every corner | conv_slow, four corners |
-| residue: residue error at the end of each phase | 0.15% | 0.067% (ss_cold) to 0.076% (tt) | residue, four corners |
-| residue_mismatch: the same, 8 fixed-seed samples | 0.15% | 0.087 to 0.125% at tt, 0.077 to 0.118% at ss_cold | residue, tt and ss_cold |
-| pm_diff: differential and nulling loop phase margin | 60 deg | 85.7 deg lowest (ff_cold, FAST = 0) | stability, four corners, both speeds |
-| pm_cm: common-mode loop phase margin | 60 deg | 86.1 deg lowest (ss_hot, FAST = 0) | stability, four corners, both speeds |
-| startup: reference current 2 us after a supply ramp or EN | 95 to 105% | 100% for both events | startup, four corners, both speeds |
-| power_fast: supply power at 333 kS/s, mid-scale | 300 uW | 265.5 uW | power, tt |
-| power_slow: supply power at 41.7 kS/s, mid-scale | 75 uW | 42.8 uW | power, tt |
-| wake: EN to the first correct code | 5 us | 4.25 us at tt, ss_hot and ss_cold, 3.75 us at ff_cold | wake, four corners |
-| noise (stretch): input-referred, estimate from .noise and kT/C | 0.35 LSB | 0.160 to 0.179 LSB | noise, four corners |
-| powerdown (stretch): supply current with EN low | 50 nA | 11.5 nA | powerdown, tt |
-| ramp_conv (own row): codes after a supply ramp with EN tied high | 1 LSB | 0 LSB | ramp, tt and ss_cold |
+| residue: residue error at the end of each phase | 0.15% | 0.076% tt, 0.058% ss_hot, 0.058% ss_cold, 0.132% ff_cold | extracted, residue bench (`signoff sim ... residue`), layout before the stronger TOPB driver; 0.081% tt and 0.056% ss_cold after it |
+| residue_mismatch: the same, 8 fixed-seed samples at tt | 0.15% | 0.067 to 0.101% | extracted, residue bench, 8 samples, layout with the stronger TOPB driver |
+| residue on the schematic, for comparison | 0.15% | 0.044% tt, 0.015% ss_cold (first 8 us) | schematic, residue bench |
+| pm_diff, pm_cm: loop phase margins | 60 deg | 86.0 and 86.1 deg at tt, FAST = 0 | schematic OTA with kit loads, stability bench; the bench on the extracted core is still pending |
+| core_area (stretch): drawn core | none | 69,744 um2 (OTA 15,456, each array 9,052) | LVS of signoff/core.toml |
+| over-range (design review rows 6, 7): +/-0.62 V, then mid-scale or just inside a threshold | 1 LSB | 0 LSB, codes clip at 1023 and 0 | schematic, `make overrange`, tt and ss_cold |
+| EN low for 2 us from phase 7 (row 9) | no VALID, 1 LSB | no VALID, 0 LSB | schematic, `make en-break`, tt (phase 7) and ss_cold (phase 5) |
+| nulled OTA offset, 8 mismatch samples, both speeds | 150 uV | 59.2 uV worst (tt, FAST = 0), 38.6 uV at ss_cold | schematic OTA, `make offset-mismatch` |
 
-The power figures count the analog blocks, the switch drivers and the phase generator; the sequencer runs as RTL
-inside ngspice, so its own supply current is not in them. The stability bench loads the OTA with kit capacitors
-and resistors that stand for the arrays in the hold and auto-zero configurations, and the noise figure adds the
-input's sampled kT/C to the OTA and switch noise of one hold phase integrated from .noise, each later phase
-referred to the input through its gain of two. ngspice has no periodic noise analysis, so this is an estimate.
+The other rows (conversion at both speeds, power, wake at the worst EN phase, start-up, noise, power-down and the
+supply-ramp row) are in the CI run's table, `build/signoff/adc/spec/table.md` of a clean clone. The crossings of the
+ranges, the numerical checks of the residue deck and every design failure with its cause and fix are in
+`doc/failures.rst`, and `doc/design_review.rst` keeps the review's cases with their runs.
 
-The OTA's offset after auto-zero, with one input device's threshold shifted by 12 mV (`make offset`,
-ota_offset bench at tt, schematic): 49.9 uV at FAST = 1 and 51.1 uV at FAST = 0, from 11.4 and 11.1 mV before
-the nulling, with the nulling pair's tail split 77% and 68% to its heavier side.
+The residue error per phase splits by the decision before it (err_after_dac_pct and err_after_zero_pct). The memory
+from one phase to the next that the first cut had (0.9 mV after a +1 or -1 decision) is gone since the OTA's inputs
+are tied to VCM in every non-overlap gap. The largest remaining error on the extracted core is in phase 1, the hold
+of the input sample, at ff_cold; its cause is not found yet. Each array's constant and slope error (tt, extracted,
+after the stronger TOPB driver): A 0.004% and 0.000%, B 0.010% and -0.007%, against under 0.001% and -0.03% (A),
+-0.05% (B) on the schematic. The per-phase errors of the residue deck agree within 0.0014% between gear and trap on
+the extracted core at tt and ss_cold.
 
-![Residues of one conversion](doc/residue_tt.png)
+![The drawn core: array A, the OTA, array B mirrored](doc/layout_core.png)
 
-![Code error of the 16 fast inputs](doc/codes_tt.png)
+The picture is made by `make layout-png` from `build/gds/core.gds`. The plots of the first cut
+(`doc/residue_tt.png`, `doc/codes_tt.png`) name the schematic run that made them and are not yet redrawn from the
+extracted core.
 
-Both plots are made by `scripts/plots.py` from the run named in their titles.
+Rows that are not built yet (the real-number model, the sequencer's full bench and reset test, the OpenROAD flow,
+the core's own gain row and the stability bench on the extracted core) are listed in `signoff/pending`.
 
-Rows that are not built yet (the real-number model, the sequencer's full bench and reset test, the OpenROAD
-flow, the layout and its extracted core) are listed in `signoff/pending`.
+### Simulation cost
+
+The budget is 120 CPU-minutes of ngspice for a whole `signoff run` on an idle machine, no run over 10. It is not
+met. The decks are cheaper than the first cut's (trap with device bypass, a longer maximum step away from the
+edges, stops just past the last VALID, each cut checked code by code, recorded in `doc/failures.rst`), but the
+extracted core costs about 1.5 times the schematic per timepoint (residue deck at tt: 563 s against 362 s on the same
+loaded machine). In the CI run of commit fbd6882, on 8 cores shared with three other simulation jobs, conv_fast took
+2,460 to 2,640 s of CPU a corner, conv_slow 1,410 to 1,580 s and residue 1,110 to 1,220 s; those runs alone are
+about 200 CPU-minutes on a loaded machine, where load stretches a run 3 to 4 times. The long benches set `minutes`
+(60 to 120) so that a loaded machine does not void them.
 
 ## Pins
 
@@ -88,7 +96,8 @@ flow, the layout and its extracted core) are listed in `signoff/pending`.
 ## Using it
 
 The project needs `signoff`, the sign-off command installed on the design machine, besides ngspice 45 with
-d_cosim, Icarus Verilog and Python 3 with numpy, scipy and pytest. `signoff` judges every row of the
+d_cosim, Icarus Verilog, Python 3 with numpy, scipy and pytest, and KLayout's Python module (the layout is drawn
+with `$PYTHON_EXE`, or `python3` when that is not set). `signoff` judges every row of the
 specification over the corners; only a run whose last line is SIGNOFF PASS is signed off. Rows that are not met
 or not built yet are listed in `signoff/pending`, with their reasons, so the run ends SIGNOFF OPEN until they are
 closed. Install the Python packages with `python3 -m pip install numpy scipy pytest` (and matplotlib for the
@@ -102,14 +111,16 @@ Run the tests (measurement scripts and the sequencer's Icarus testbench):
 
     make test
 
-The whole sign-off, as CI runs it, is `make signoff`. It simulates every converter bench at every corner, about
-four and a half CPU-hours of ngspice, and took 37 minutes on 8 cores in CI.
+The whole sign-off, as CI runs it, is `make signoff`. It simulates every converter bench at every corner on the
+extracted core; see the simulation cost above. Runs outside CI are make targets: `make overrange`, `make en-break`,
+`make offset-mismatch`, `make crossings`, `make wake-sweep` and `make layout-png`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one block a file: ota, cap_array, comparator, thresholds, bias, clock_phases; core and adc_core hold wiring only |
+| layout/ | the klayout.db drawing of the core: device functions, the OTA, and the arrays with the core's top cell |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | benches/ | one ngspice deck per bench of the specification, and harness.inc shared by the converter benches |
 | scripts/ | measurement (adcmeas.py), stimulus generation (stimulus.py) and plots (plots.py) |

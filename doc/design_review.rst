@@ -102,7 +102,8 @@ design, and its result, with the bench named and whether the figure is from the 
      - risks residue on the extracted core
      - (gm2/gm1)(Cc/Caz) is held below 1/(10 A1); storage nets are routed away from the outputs.
      - extracted residue slope per array; extracted OTA gain beside the schematic's
-     - not yet (no layout)
+     - run: slopes 0.000% (A) and -0.007% (B) at tt on the extracted core (residue bench); the extracted gain
+       bench is still pending
    * - 13
      - A VCM preset is not the CMFB capacitors' operating charge, which left 30 to 90 mV of common-mode error at
        phase 1.
@@ -118,7 +119,8 @@ design, and its result, with the bench named and whether the figure is from the 
      - A configuration of kind analog for the core (DRC, LVS, extraction) whose residue, mismatch and stability
        benches use the extracted core and fail without it.
      - the core configuration
-     - not yet (no layout)
+     - run: signoff/core.toml DRC zero and LVS match; residue 0.056 to 0.132% over the four corners and 0.067 to
+       0.101% in the 8 samples, extracted; the stability bench is still on the schematic OTA (pending)
    * - 15
      - With EN tied high while the supply ramps, the sequencer powers up in a random state and may hang or
        give false VALID codes.

@@ -161,9 +161,8 @@ Offset of 1.4 to 1.6 mV from unequal coupling onto the summing islands
   store_b each get a second trunk at the mirror x. In the switch channel the gate tracks lie above the storage
   and input tracks, so no trunk that comes down to them crosses an island track, and SP/SN and INP/INN share one
   track each where their spans do not overlap. The input trunks have a VSS trunk on each side. In each array a
-  VSS met2 line and a met3 cover sit between the plate collectors and the HLD and TOP tracks, and the top chain's
-  gate tracks run past its top strip so that the wires above and below it cross them alike. The largest
-  difference between a switching net's coupling to a p and an n island net fell from 0.36 fF to 0.01 fF. The
+  VSS met2 line and a met3 cover sit between the plate collectors and the HLD and TOP tracks. The largest
+  difference between a switching net's coupling to a p and an n island net fell from 0.36 fF to 0.03 fF. The
   constants fell to 0.025% (A) and 0.034% (B), but err_pct only to 0.298%, set by phase 2.
 
   The top plates still couple more to the other side's bottom plates on the p side (1.6 fF from TP to each of
@@ -177,7 +176,9 @@ Input select moving the output in phase 2
   before B's summing plates opened. With the extracted bus the output moved by up to 18 mV at that instant
   (waveforms saved from a copy of the residue deck). The schematic has the same race, at about 0.5 mV. cap_array
   now passes INSEL to the select switches through a latch that is transparent while P2 or PRE is high, so the
-  bus changes only once P2 has risen, after the other array's plates have opened. err_pct fell to 0.085%, with
+  bus changes only once P2 has risen, after the other array's plates have opened. The same layout also has the
+  top chain's gate tracks run on past its top strip, so that the wires above and below the chain cross them
+  alike, which brings every switching net's p-to-n difference to 0.01 fF or less. err_pct fell to 0.085%, with
   constants of 0.007% (A) and 0.012% (B). The schematic with the latch gives 0.044%, as before.
 
 Unequal plate totals

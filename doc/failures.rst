@@ -178,7 +178,8 @@ Input select moving the output in phase 2
   now passes INSEL to the select switches through a latch that is transparent while P2 or PRE is high, so the
   bus changes only once P2 has risen, after the other array's plates have opened. The same layout also has the
   top chain's gate tracks run on past its top strip, so that the wires above and below the chain cross them
-  alike, which brings every switching net's p-to-n difference to 0.01 fF or less. err_pct fell to 0.085%, with
+  alike. Every net that switches during a conversion now couples to a p and an n island net within 0.012 fF
+  (PRE, which moves only at power-up, differs by 0.07 fF). err_pct fell to 0.085%, with
   constants of 0.007% (A) and 0.012% (B). The schematic with the latch gives 0.044%, as before.
 
 Unequal plate totals

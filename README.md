@@ -47,8 +47,11 @@ named below the table; the others name their own `signoff sim` run on this machi
 | EN low for 2 us from phase 7 (row 9) | no VALID, 1 LSB | no VALID, 0 LSB | schematic, `make en-break`, tt (phase 7) and ss_cold (phase 5) |
 | nulled OTA offset, 8 mismatch samples, both speeds | 150 uV | 59.2 uV worst (tt, FAST = 0), 38.6 uV at ss_cold | schematic OTA, `make offset-mismatch` |
 
-The other rows (conversion at both speeds, power, wake at the worst EN phase, start-up, noise, power-down and the
-supply-ramp row) are in the CI run's table, `build/signoff/adc/spec/table.md` of a clean clone. The crossings of the
+The CI run of commit fbd6882 (clean clone, SIGNOFF OPEN for both configurations) gave on the extracted core:
+code error 0 LSB at tt and 1 LSB worst (ff_cold) at both speeds, residue 0.056 to 0.132% and 0.067 to 0.101% over
+the mismatch samples, power 275.8 uW at 333 kS/s and 44.2 uW at 41.7 kS/s, wake 4.58 us worst (ss_cold, worst EN
+phase), the supply-ramp row 0 LSB, start-up 100%, noise 0.16 to 0.18 LSB (estimate) and power-down 12.9 nA; the
+stability bench on the schematic OTA gave 85.7 and 73.6 deg worst. The crossings of the
 ranges, the numerical checks of the residue deck and every design failure with its cause and fix are in
 `doc/failures.rst`, and `doc/design_review.rst` keeps the review's cases with their runs.
 

@@ -206,10 +206,8 @@ Phase 2 at the mercy of the solver
   edge, and array A's select switches then joined A's bus, still at the input voltage, to the output in the same
   fraction of a nanosecond in which B's summing plates opened, so B sampled a kick whose size hung on the exact
   order of events. We first gated the bus-to-output switches with P1 or P2, which gave every per-phase error
-  within 0.0006% between gear and trap over the first 8 us at ss_cold (phase 2 at -0.009% and +0.009% for the
-  mirror inputs), err_pct 0.0152% and 0.0157% (schematic, dev copies of the residue deck). The drawn core keeps
-  the same cure in another form: a latch passes INSEL on only while P2 is high, so the select changes after B's
-  summing plates have opened.
+  within 0.0006% between gear and trap over the first 8 us at ss_cold (schematic, dev copies of the residue deck).
+  The drawn core keeps the cure in the form given under "Input select moving the output in phase 2" below.
 
 Error along a run of equal decisions at ss_cold
   With the memory and the phase 2 race gone, the errors at ss_cold follow a static model to within 0.04 mV (fit

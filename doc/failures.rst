@@ -53,6 +53,16 @@ No DC path in the CMFB
   The switched-capacitor CMFB has no DC path, so .op and .ac could not find the operating point. The stability
   bench holds the sink gate and summing nodes with servos through large inductors, which act at DC only.
 
+No operating point at ss_cold with servos around the OTA
+  Once the stability bench loaded the extracted core with its bias, servos closed around the OTA (the summing
+  nodes driven from the output difference and the sinks' gate from the output common mode, both through large
+  inductors) left both hold configurations without an operating point at ss_cold. ngspice then fell back on a
+  short transient, in which the inductors are open, and the outputs ended 0.26 V from VCM, which the bench's own
+  check refused. With ideal bias currents in place of the bias block the same deck converged. The stability and
+  core_gain benches now pin the bus, the summing nodes, the storage nodes and the sinks' gate with sources
+  through the inductors, so that the operating point holds no loop, and their control sections step the sinks'
+  gate and one differential level until the bus pins carry under 1 nA.
+
 Comparator
 ----------
 

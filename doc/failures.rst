@@ -308,3 +308,266 @@ Phase 1 error (open)
   comes neither from the couplings above nor from the switch skew. Phase 1 is the only hold whose charge was
   sampled from VIN through the 1 kOhm source and the select switch rather than from the OTA, and we suspect the
   input sample. It is not resolved.
+
+
+Simulation cost
+---------------
+
+The first cut's whole sign-off run took about 220 CPU-minutes of ngspice on an idle core, against 120 for the
+whole budget. We measured each converter deck one corner at a time (`rusage` for Newton iterations, accepted and
+rejected points and transient CPU, and the timepoints that the deck writes), cut where the points went, and ran
+every cut both ways at tt and ss_cold. Points and iterations do not depend on the load, but the CPU figures below
+were all taken on the shared design machine with 5 to 13 ngspice runs on its 8 cores, so they read 15 to 60% above
+an idle core. Only runs made side by side compare closely.
+
+Where the points go
+  In conv_fast at tt, 69% of the 97,870 accepted points fall in the 10 ns after a CLK edge, in three bursts of 1
+  to 2 ns with 15 ps median steps: the phase and early edges with the comparator latch (0 to 3 ns), the end of the
+  gap (4 ns) and the non-overlap with the next phase (8 to 9 ns). That is about 310 points an edge at either
+  speed, and 57% of the points of conv_slow. Most of the rest ran at the maximum step (24% of conv_fast
+  at 2 ns, 35% of conv_slow at 10 ns). The wake deck spent 40% of its points in the 100 us of power-down, 11 an
+  edge after each CLK breakpoint and the rest at its 10 ns maximum step. A point took 5.1 Newton iterations, and a
+  quarter of the tried points were rejected.
+
+The short runs are the first 11.25 us of conv_fast at tt (three conversions), the first 34 us of conv_slow at tt
+(one conversion), and each short variant changes one setting of the deck as it was. The four conv_fast short runs
+marked "side by side" were started together.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 10 10 8 22
+
+   * - Attempt
+     - Run
+     - Points
+     - Iterations
+     - CPU (s)
+     - Result
+   * - conv_fast as it was: gear, 2 ns maximum step
+     - short, side by side
+     - 20,058
+     - 103,304
+     - 233
+     - codes 1, 192, 255
+   * - device bypass (bypass=1)
+     - short, side by side
+     - 20,062
+     - 103,224
+     - 157
+     - codes unchanged, taken
+   * - trap
+     - short, side by side
+     - 15,351
+     - 85,287
+     - 175
+     - codes unchanged, taken
+   * - trap and bypass
+     - short, side by side
+     - 15,348
+     - 84,925
+     - 145
+     - codes unchanged, taken
+   * - 10 ns maximum step
+     - short
+     - 16,345
+     - 95,686
+     - 260
+     - codes unchanged, taken
+   * - xtrtol=14
+     - short
+     - 16,509
+     - 89,631
+     - 228
+     - codes unchanged, not taken (below)
+   * - reltol=2e-4
+     - short
+     - 16,523
+     - 87,713
+     - 233
+     - codes unchanged, tried whole (below)
+   * - conv_slow as it was: gear, 10 ns maximum step
+     - short
+     - 8,926
+     - 41,692
+     - 116
+     - code 1
+   * - 40 ns maximum step
+     - short
+     - 6,505
+     - 36,956
+     - 90
+     - code unchanged, taken
+   * - conv_fast as it was (17 conversions, 53.25 us)
+     - tt
+     - 97,870
+     - 501,133
+     - 1,329
+     - every code ideal
+   * - the same
+     - ss_cold
+     - 95,256
+     - 506,433
+     - 1,636
+     - every code ideal
+   * - conv_fast with trap, bypass, 10 ns and a stop at 50.75 us
+     - tt
+     - 53,837
+     - 345,469
+     - 926
+     - every code unchanged, taken
+   * - the same
+     - ss_cold
+     - 50,894
+     - 352,222
+     - 890
+     - every code unchanged, taken
+   * - the same with reltol=2e-4
+     - tt
+     - 39,684
+     - 279,366
+     - 490
+     - every code unchanged
+   * - the same with reltol=2e-4
+     - ss_cold
+     - 38,449
+     - 293,427
+     - 342
+     - code 511 came out 512, not taken
+   * - conv_slow as it was (210 us)
+     - tt
+     - 57,738
+     - 265,962
+     - 802
+     - every code ideal
+   * - the same
+     - ss_cold
+     - 56,891
+     - 271,692
+     - 1,025
+     - every code ideal
+   * - conv_slow with trap, bypass, 40 ns and a stop at 204 us
+     - tt
+     - 30,060
+     - 181,738
+     - 344
+     - every code unchanged, taken
+   * - the same
+     - ss_cold
+     - 28,766
+     - 187,390
+     - 296
+     - every code unchanged, taken
+   * - wake as it was (gear, 10 ns)
+     - tt
+     - 39,397
+     - 179,766
+     - 539
+     - 4 codes of 300, 4.38 us
+   * - the same
+     - ss_cold
+     - 38,445
+     - 179,496
+     - 410
+     - 4 codes of 300, 4.59 us
+   * - wake with trap and bypass
+     - tt
+     - 32,195
+     - 160,832
+     - 339
+     - codes and 4.38 us unchanged, taken
+   * - the same
+     - ss_cold
+     - 30,555
+     - 159,098
+     - 329
+     - codes and 4.59 us unchanged, taken
+   * - wake with trap, bypass and a 25 ns maximum step
+     - tt
+     - 25,871
+     - 140,556
+     - 187
+     - codes unchanged, not taken (below)
+   * - the same
+     - ss_cold
+     - 24,551
+     - 139,982
+     - 177
+     - codes unchanged, not taken
+   * - power at 333 kS/s as it was (9 conversions)
+     - tt
+     - 48,482
+     - 246,990
+     - 632
+     - 265.67262 uW
+   * - stop after 5 conversions
+     - tt
+     - 26,563
+     - 135,336
+     - 286
+     - 265.67262 uW, the same to every digit
+   * - stop after 5 conversions, trap and bypass
+     - tt
+     - 20,345
+     - 112,384
+     - 200
+     - 265.72446 uW (+0.020%), taken
+   * - power at 41.7 kS/s as it was
+     - tt
+     - 50,788
+     - 251,476
+     - 623
+     - 42.84722 uW
+   * - stop after 5 conversions, trap and bypass
+     - tt
+     - 21,519
+     - 116,899
+     - 182
+     - 42.85228 uW (+0.012%), taken
+   * - power at 333 kS/s as it was, and cut
+     - ss_cold
+     - 46,943 and 19,068
+     - 248,380 and 112,044
+     - 492 and 165
+     - 176.38042 and 176.42189 uW (+0.024%)
+   * - power at 41.7 kS/s as it was, and cut
+     - ss_cold
+     - 50,023 and 20,655
+     - 259,913 and 118,668
+     - 480 and 163
+     - 27.91571 and 27.92049 uW (+0.017%)
+   * - ramp as it was, and with trap and bypass
+     - tt
+     - 32,471 and 25,372
+     - 161,462 and 134,557
+     - 399 and 197
+     - 4 codes of 700 both ways, taken
+   * - the same
+     - ss_cold
+     - 30,009 and 23,300
+     - 153,606 and 128,471
+     - 405 and 285
+     - 4 codes of 700 both ways, taken
+
+The wake figures in this table are the worst-phase figure described under Sequencer, computed the same way for
+both runs. The wake deck's printed common mode at phase 1 moved from 0.90136 to 0.90137 V at tt and from 0.85611
+to 0.85596 V at ss_cold with trap and bypass.
+
+Taken
+  Trap with device bypass in conv_fast, conv_slow, wake, power and ramp, set in each deck after the harness, which
+  keeps gear for the residue deck (trap moves its per-phase errors at ss_cold). Bypass does not change the points,
+  and took about a third off the CPU of each iteration in the side-by-side runs. conv_fast's maximum step went
+  from 2 to 10 ns and conv_slow's from 10 to 40 ns. conv_fast stops at 50.75 us, half a period after the last
+  VALID of a corner that releases one period late, so the 17th conversion, which repeated the last input, is no
+  longer made; every one of the 16 inputs is still converted. conv_slow stops at 204 us on the same rule, with
+  the same eight conversions. The power deck stops after five conversions, since its average runs from the
+  second VALID to the fourth, and that alone left the figure the same to every digit.
+
+Not taken
+  reltol=2e-4 on top of the taken cuts moved the code of -0.000586 V from 511 to 512 at ss_cold, although ss_hot
+  and ff_cold gave every code ideal. xtrtol=14 loosens the same truncation test as a looser reltol, and with
+  reltol=1e-3 and with trap at reltol=3e-4 already on record as moving a code, it was not carried further. A 25 ns
+  maximum step in the wake deck let RDY rise within a single step, and RDY's time after EN, as the bridge saw it,
+  then spread over 24 ns (0.360 to 0.384 us) across eight EN phases at tt, against 8 ns at 10 ns. The
+  worst-phase figure rests on that time, so the deck keeps 10 ns. A shorter power-down in the wake deck was
+  not tried, since a long power-down without initial conditions is the case that the bench exists for, and no
+  input, corner, sample or conversion of an input was dropped anywhere.

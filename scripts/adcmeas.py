@@ -327,6 +327,7 @@ def main(argv=None):
             print(f"rdy_step_us = {step * 1e6:.4f}")
             print(f"sync_wait_us = {(taken - ready) * 1e6:.4f}")
             print(f"wake_measured_us = {wake * 1e6:.4f}")
+            # worst EN phase, rounded up to 10 ns
             worst = worst_phase_wake(wake, ready, taken, period, step)
             print(f"wake_us = {math.ceil(worst * 1e8 - 1e-6) / 100:.2f}")
         elif args.mode == "break":

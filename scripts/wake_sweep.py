@@ -31,7 +31,7 @@ def parse_delay(text):
 
 
 def read_run(folder):
-    """(corner, delay, figures) of one run folder, from its deck and the post script's log."""
+    """(corner, delay, figures) of one run folder, named CORNER_en_delay_DELAY, from its deck and post log."""
     deck = os.path.join(folder, "run.sp")
     log = os.path.join(folder, "post.log")
     for path in (deck, log):
@@ -39,10 +39,10 @@ def read_run(folder):
             raise SweepError(f"no {path}")
     with open(deck) as handle:
         text = handle.read()
-    corner = re.match(r"\* run at (\S+),", text)
+    corner = os.path.basename(os.path.normpath(folder)).partition("_en_delay_")[0]
     delays = re.findall(r"^\.param en_delay=(\S+)$", text, re.MULTILINE)
-    if not corner or not delays:
-        raise SweepError(f"{deck}: no corner or en_delay")
+    if not delays:
+        raise SweepError(f"{deck}: no en_delay")
     figures = {}
     with open(log) as handle:
         for line in handle:
@@ -53,7 +53,7 @@ def read_run(folder):
                 figures[name.strip()] = float(value)
             except ValueError:
                 raise SweepError(f"{log}: {name.strip()} is not a number")
-    return corner.group(1), round(parse_delay(delays[-1]), 12), figures
+    return corner, round(parse_delay(delays[-1]), 12), figures
 
 
 def collect(out):
@@ -70,11 +70,25 @@ def fine_delays(wait, period=PERIOD):
     return sorted({round((wait + offset) % period, 12) for offset in FINE})
 
 
-def simulate(batches, jobs):
-    """Run each (corners, delays, out) batch through signoff sim, side by side, and read every run back."""
-    share = max(1, jobs // len(batches))
+def complete(corners, delays, out):
+    try:
+        check_runs(collect(out), corners, delays)
+    except SweepError:
+        return False
+    return True
+
+
+def simulate(batches, jobs, reuse=False):
+    """Run each (corners, delays, out) batch through signoff sim, side by side, and read every run back.
+
+    With reuse, a batch whose folder already holds every run is read without simulating it again."""
+    if reuse:
+        batches_to_run = [batch for batch in batches if not complete(*batch)]
+    else:
+        batches_to_run = batches
+    share = max(1, jobs // max(1, len(batches_to_run)))
     processes = []
-    for corners, delays, out in batches:
+    for corners, delays, out in batches_to_run:
         command = ["signoff", "sim", "signoff/adc.toml", "wake", "--corner", ",".join(corners),
                    "--at", "en_delay=" + ",".join(delay_text(delay) for delay in delays), "-j", str(share),
                    "--out", out]
@@ -120,18 +134,19 @@ def main(argv=None):
     parser.add_argument("--corners", default="tt,ss_hot,ss_cold,ff_cold")
     parser.add_argument("-j", "--jobs", type=int, default=4)
     parser.add_argument("--out", default="build/signoff/wake-sweep")
+    parser.add_argument("--reuse", action="store_true", help="read finished batches instead of running them again")
     args = parser.parse_args(argv)
     corners = args.corners.split(",")
 
     try:
-        runs = simulate([(corners, COARSE, args.out + "-coarse")], args.jobs)
+        runs = simulate([(corners, COARSE, args.out + "-coarse")], args.jobs, args.reuse)
         fine = []
         for corner in corners:
             wait = runs[(corner, 0.0)].get("sync_wait_us")
             if wait is None:
                 raise SweepError(f"{corner}: no sync_wait_us at zero delay")
             fine.append(([corner], fine_delays(wait * 1e-6), f"{args.out}-fine-{corner}"))
-        runs.update(simulate(fine, args.jobs))
+        runs.update(simulate(fine, args.jobs, args.reuse))
 
         for corner in corners:
             print(f"\n{corner}: en_delay (ns), wake-up measured (us), worst-phase figure (us)")

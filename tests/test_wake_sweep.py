@@ -10,7 +10,7 @@ import wake_sweep  # noqa: E402
 def write_run(root, corner, delay, log):
     folder = root / "spec" / "wake" / f"{corner}_en_delay_{delay}"
     folder.mkdir(parents=True)
-    (folder / "run.sp").write_text(f"* run at {corner}, 1.8 V, 27 C\n.param en_delay={delay}\n.param en_delay=0\n"
+    (folder / "run.sp").write_text(f"* run at {corner[:2]}, 1.62 V, -40 C, res high, cap high\n.param en_delay={delay}\n.param en_delay=0\n"
                                    f".param en_delay={delay}\n")
     (folder / "post.log").write_text(log)
 

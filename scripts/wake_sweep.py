@@ -12,6 +12,9 @@ PERIOD = 500e-9
 COARSE = [index * PERIOD / 8 for index in range(8)]
 # around the delay at which RDY crosses the CLK edge that takes it
 FINE = [-5e-9, -2.5e-9, -1e-9, 1e-9, 2.5e-9, 5e-9]
+# RDY arriving within about 10 ns after a CLK edge was still seen at that edge at tt and ff_cold, so the worst
+# phase can lie further past the step
+PAST = [7.5e-9, 10e-9, 15e-9, 20e-9]
 
 
 class SweepError(Exception):
@@ -65,9 +68,9 @@ def collect(out):
     return runs
 
 
-def fine_delays(wait, period=PERIOD):
+def fine_delays(wait, offsets=FINE, period=PERIOD):
     """Delays just before and after the one that moves RDY onto the CLK edge that takes it at zero delay."""
-    return sorted({round((wait + offset) % period, 12) for offset in FINE})
+    return sorted({round((wait + offset) % period, 12) for offset in offsets})
 
 
 def complete(corners, delays, out):
@@ -140,13 +143,14 @@ def main(argv=None):
 
     try:
         runs = simulate([(corners, COARSE, args.out + "-coarse")], args.jobs, args.reuse)
-        fine = []
-        for corner in corners:
-            wait = runs[(corner, 0.0)].get("sync_wait_us")
-            if wait is None:
-                raise SweepError(f"{corner}: no sync_wait_us at zero delay")
-            fine.append(([corner], fine_delays(wait * 1e-6), f"{args.out}-fine-{corner}"))
-        runs.update(simulate(fine, args.jobs, args.reuse))
+        for stage, offsets in (("fine", FINE), ("past", PAST)):
+            batches = []
+            for corner in corners:
+                wait = runs[(corner, 0.0)].get("sync_wait_us")
+                if wait is None:
+                    raise SweepError(f"{corner}: no sync_wait_us at zero delay")
+                batches.append(([corner], fine_delays(wait * 1e-6, offsets), f"{args.out}-{stage}-{corner}"))
+            runs.update(simulate(batches, args.jobs, args.reuse))
 
         for corner in corners:
             print(f"\n{corner}: en_delay (ns), wake-up measured (us), worst-phase figure (us)")

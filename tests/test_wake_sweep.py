@@ -45,6 +45,7 @@ def test_fine_delays_straddle_the_step():
     assert wake_sweep.fine_delays(200e-9) == pytest.approx([195e-9, 197.5e-9, 199e-9, 201e-9, 202.5e-9, 205e-9])
     # and the points wrap around the period
     assert wake_sweep.fine_delays(2e-9) == pytest.approx([1e-9, 3e-9, 4.5e-9, 7e-9, 497e-9, 499.5e-9])
+    assert wake_sweep.fine_delays(200e-9, wake_sweep.PAST) == pytest.approx([207.5e-9, 210e-9, 215e-9, 220e-9])
 
 
 def test_summary_takes_the_worst_in_either_order():

@@ -67,10 +67,13 @@ vsink sink 0 0.8
 lsink sink cmg 1e15
 vcmd cmg cmd 0
 
-* The storage nodes are held at VCM by sources. A hold phase is far too short for the open storage switches
-* to move them, but at a few hertz their leakage would close the nulling loop and change the gain.
-vsp sp 0 {vcm}
-vsn sn 0 {vcm}
+* The storage nodes float at every analysis frequency, as they do through a hold, so that the output's
+* coupling onto them through the nulling pair lowers the gain as it does in a phase. Their switches' leakage
+* closes the nulling loop only below about 1 Hz, so the gain is read on the plateau at 10 Hz.
+vstorep storep 0 {vcm}
+vstoren storen 0 {vcm}
+lsp storep sp 1e15
+lsn storen sn 1e15
 
 .control
 set num_threads=1
@@ -146,12 +149,12 @@ foreach k 1 2 3 4
     set failed = 1
   end
 
-  * gain at 1 Hz, far below the dominant pole at either speed
+  * gain at 10 Hz, above the storage leakage and far below the dominant pole at either speed
   * the OTA's inverting input is SUMP
   ac dec 10 1 100
   let gain = db((v(oap)-v(oan))/(v(sumn)-v(sump)))
   let a0 = -1000
-  meas ac a0 find gain at=1
+  meas ac a0 find gain at=10
   let a0_{$case}_db = a0
   if a0 le -1000
     echo error: no gain in $case

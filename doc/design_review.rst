@@ -120,7 +120,9 @@ design, and its result, with the bench named and whether the figure is from the 
        benches use the extracted core and fail without it.
      - the core configuration
      - run: signoff/core.toml DRC zero and LVS match; residue 0.056 to 0.132% over the four corners and 0.067 to
-       0.101% in the 8 samples, extracted; the stability bench is still on the schematic OTA (pending)
+       0.101% in the 8 samples, extracted; stability on the extracted core with its bias, pm_diff 81.3 deg
+       (ss_cold, FAST = 1) and pm_cm 87.7 deg (ff_cold, FAST = 0) worst (`signoff sim ... stability`, four
+       corners, both speeds)
    * - 15
      - With EN tied high while the supply ramps, the sequencer powers up in a random state and may hang or
        give false VALID codes.

@@ -41,7 +41,8 @@ named below the table; the others name their own `signoff sim` run on this machi
 | residue: residue error at the end of each phase | 0.15% | 0.076% tt, 0.058% ss_hot, 0.058% ss_cold, 0.132% ff_cold | extracted, residue bench (`signoff sim ... residue`), layout before the stronger TOPB driver; 0.081% tt and 0.056% ss_cold after it |
 | residue_mismatch: the same, 8 fixed-seed samples at tt | 0.15% | 0.067 to 0.101% | extracted, residue bench, 8 samples, layout with the stronger TOPB driver |
 | residue on the schematic, for comparison | 0.15% | 0.044% tt, 0.015% ss_cold (first 8 us) | schematic, residue bench |
-| pm_diff, pm_cm: loop phase margins | 60 deg | 86.0 and 86.1 deg at tt, FAST = 0 | schematic OTA with kit loads, stability bench; the bench on the extracted core is still pending |
+| pm_diff, pm_cm: loop phase margins | 60 deg | 81.3 deg (ss_cold, FAST = 1) and 87.7 deg (ff_cold, FAST = 0) worst | extracted core with the bias block, stability bench opened at the core's pins, both phase configurations and auto-zero, four corners, both speeds (`signoff sim signoff/adc.toml stability`) |
+| core_gain: OTA open-loop gain at +/-0.6 V output, in a hold | 71 dB | 85.7 dB tt, 82.1 dB ss_cold worst (schematic 88.4 and 82.1 dB) | extracted core, `signoff sim signoff/core.toml core_gain`, four corners; schematic with `--schematic`, tt and ss_cold |
 | core_area (stretch): drawn core | none | 69,744 um2 (OTA 15,456, each array 9,052) | LVS of signoff/core.toml |
 | over-range (design review rows 6, 7): +/-0.62 V, then mid-scale or just inside a threshold | 1 LSB | 0 LSB, codes clip at 1023 and 0 | schematic, `make overrange`, tt and ss_cold |
 | EN low for 2 us from phase 7 (row 9) | no VALID, 1 LSB | no VALID, 0 LSB | schematic, `make en-break`, tt (phase 7) and ss_cold (phase 5) |

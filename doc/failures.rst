@@ -129,6 +129,26 @@ Wake-up within 0.1 us of its limit
   limit. The second synchroniser stage is now the falling-edge state itself, so the first phase 10 comes within
   0.75 us of RDY, and the flop still has half a period to settle.
 
+Wake-up measured at one EN phase
+  With EN at a fixed time the wake bench measured its worst case at one corner at most, because RDY comes 0.24
+  to 0.58 us after EN. The bench now adds the part of the synchroniser's sampling period that RDY's alignment
+  spared. `make wake-sweep` moves EN over one CLK period (eight steps of 62.5 ns, then finer steps on each side
+  of the delay at which RDY crosses the edge that samples it, 18 runs a corner). On the schematic core (the
+  sweep at commit 0e99a22, before the core was drawn) the swept worst and the bench's figure, which varied by at
+  most 0.02 us over the 18 runs of a corner, were:
+
+  ======= ================= ========== ============
+  Corner  Swept worst (us)  EN delay   Bench (us)
+  ======= ================= ========== ============
+  tt      4.360             390.8 ns   4.37 to 4.38
+  ss_hot  4.532             219.1 ns   4.54 to 4.56
+  ss_cold 4.572             178.9 ns   4.58 to 4.59
+  ff_cold 4.233             17.5 ns    4.24 to 4.26
+  ======= ================= ========== ============
+
+  The bench's figure lies 0.01 to 0.03 us above the swept worst at every corner, so it no longer depends on
+  where EN falls.
+
 Converter
 ---------
 

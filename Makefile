@@ -83,3 +83,8 @@ layout-png: layout
 
 clean:
 	rm -rf build
+
+# the sequencer's testbench in the loop model and its reset test, as signoff's sequencer bench runs them
+.PHONY: sequencer-bench
+sequencer-bench:
+	$(PYTHON) scripts/sequencer_bench.py --check

@@ -98,6 +98,8 @@ let t_nonoverlap_ns = 1e9 * min(min(l2_r, e2_r) - l1_f, min(l1_r, e1_r) - l2_f)
 let t_rise_ns = 1e9 * max(max(l2_r, e2_r) - tclk_f, max(l1_r, e1_r) - tclk_r)
 let t_rise_skew_ns = 1e9 * max(abs(l2_r - e2_r), abs(l1_r - e1_r))
 print t_early_ns t_early_min_ns t_gap_ns t_nonoverlap_ns t_rise_ns t_rise_skew_ns
+let t_rise_min_ns = 1e9 * min(min(l2_r, e2_r) - tclk_f, min(l1_r, e1_r) - tclk_r)
+print t_rise_min_ns
 
 * the summing-node tie must be open before either phase rises
 meas tran g1_r when v(gap)=v(half) rise=1 from=1.7u

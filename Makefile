@@ -81,5 +81,10 @@ wake-sweep: all
 layout-png: layout
 	$(LAYOUT_PY) scripts/layout_png.py build/gds/core.gds doc/layout_core.png
 
+# the sequencer through the stock OpenROAD flow, with its slack, violations, area and power
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run_flow.py --out build/flow
+
 clean:
 	rm -rf build

@@ -31,7 +31,9 @@ design, and its result, with the bench named and whether the figure is from the 
      - blocks conv rows
      - Each array's latches are read half a period after they fire; CODE is registered at the start of phase 11.
      - sequencer testbench with latch outputs 1 to 3 ns late; conv_fast includes the centre of code 1
-     - run: sequencer testbench passes; conv_fast and conv_slow give every code at every corner
+     - run: sequencer testbench passes; the sequencer bench (`signoff sim signoff/adc.toml sequencer`, the
+       real-number model with ideal parameters) checks 2,098 codes with 0 failures; conv_fast and conv_slow
+       give every code at every corner
    * - 3
      - Nothing set the CMFB charge while EN was low, so after a long power-down the first residues ran with the
        output common mode 0.1 to 0.3 V off.
@@ -80,8 +82,8 @@ design, and its result, with the bench named and whether the figure is from the 
      - EN low resets the sequencer at once and clears VALID; the release is synchronised.
      - sequencer testbench cases (EN low in phase 7, a 300 ns EN pulse, a stopped CLK); en_break bench on
        transistors (`make en-break`), EN low for 2 us from phase 7
-     - run: sequencer testbench passes; en_break gives no VALID from the broken conversion and an exact first
-       code after it, at tt (EN fell in phase 7) and ss_cold (phase 5, since the release there is one period
+     - run: the sequencer bench's EN, RDY, stopped-CLK and speed-change cases give 0 failures; en_break gives
+       no VALID from the broken conversion and an exact first code after it, at tt (EN fell in phase 7) and ss_cold (phase 5, since the release there is one period
        later) (schematic)
    * - 10
      - A rule by array changed B's reset and A's tracking while their phase was still high, and the stored
@@ -90,7 +92,8 @@ design, and its result, with the bench named and whether the figure is from the 
      - P1 controls change on rising edges and P2 controls on falling edges; modes that span both are split; the
        storage switches open on the early edge before the input tie.
      - sequencer edge-rule test, with P1 and P2 3 ns after CLK
-     - run: sequencer testbench passes
+     - run: sequencer testbench passes; the sequencer bench checks that no control moves while its phase is
+       high, 0 failures
    * - 11
      - The nulling pair scaled with FAST, and at one-eighth bias could not null a 3-sigma offset.
      - risks conv_slow
@@ -130,7 +133,8 @@ design, and its result, with the bench named and whether the figure is from the 
      - The bias block gives RDY once its current is up, and the sequencer stays in reset until both EN and RDY
        are high.
      - sequencer reset on RDY in the testbench; the startup bench ramps the supply with EN high
-     - run: ramp bench 0 LSB at tt and ss_cold; RDY pulse case of the sequencer testbench
+     - run: ramp bench 0 LSB at tt and ss_cold; the reset test reads every output 52 times after power-up
+       with EN high and RDY low, after RDY rises and after EN falls, 0 unknown outputs
    * - 16
      - Nothing holds the routed sequencer's control outputs within the few nanoseconds between a CLK edge and
        the next phase, and the flow is timed only against the 500 ns clock.
@@ -138,7 +142,9 @@ design, and its result, with the bench named and whether the figure is from the 
      - The flow constrains the delay from CLK to each control output, with its load, below the shortest
        simulated CLK-to-phase delay at the matching corner.
      - the flow's setup rows
-     - not yet (no flow)
+     - run: the flow holds every control within 5.631 ns of its CLK edge (t_rise_min_ns at ff_cold, the
+       shortest of the corners), setup slack 2.608 ns slow and 4.356 ns fast, hold 0.768 and 0.205 ns
+       (`signoff sim signoff/adc.toml flow`, commit 5337374)
    * - 17
      - The OTA's inputs float in every non-overlap gap, and the array that has just held leaves charge there
        (about 9 mV differential after a +1 or -1 decision) that the next holding array takes into C1: +/-0.9 mV,

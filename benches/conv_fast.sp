@@ -2,6 +2,7 @@ conv_fast: 16 DC inputs back to back at 333 kS/s, whole converter with the seque
 
 .param tclk=500n fastpin=1 ten=200n tdis=1
 .include $ROOT/build/benches/vin_fast.inc
+.csparam supply={vdd}
 vsup vdd 0 {vdd}
 .include $ROOT/benches/harness.inc
 .include $ROOT/circuits/core.sp
@@ -16,12 +17,24 @@ set num_threads=1
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-save srcp srcn valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
+save vrp#branch vrn#branch srcp srcn valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 * the last VALID comes at 49.25 us, or a period later at a corner whose bias is slower
 let stop = 2.75u + 16 * 3u
 tran 0.5n $&stop 0 10n
 let vin = v(srcp) - v(srcn)
 wrdata conv.txt vin valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
+
+* reference currents over the conversions from the second VALID to the sixteenth
+let half = supply / 2
+meas tran tfirst when v(valid)=$&half rise=2
+meas tran tlast when v(valid)=$&half rise=16
+meas tran irefp avg i(vrp) from=$&tfirst to=$&tlast
+meas tran irefn avg i(vrn) from=$&tfirst to=$&tlast
+let refp_ua = -irefp * 1e6
+let refn_ua = -irefn * 1e6
+let refp_charge_pc = refp_ua * 3
+print refp_ua refn_ua refp_charge_pc
+
 let timepoints = length(time)
 print timepoints
 rusage totiter accept rejected trantime

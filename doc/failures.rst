@@ -319,16 +319,26 @@ Slow TOPB edge
 
   ss_hot and the ss_cold mismatch samples were not run on this layout.
 
-Phase 1 error (open)
-  Phase 1, array A's hold of the input sample, still has an error that the other phases do not: -0.4 mV common
-  to all four conversions (-0.8 mV at ff_cold) and a part that grows faster than the input, +0.25 mV at +0.595 V
-  and -0.97 mV at -0.595 V (+0.13 and -1.58 mV at ff_cold). It sets err_pct at tt and ff_cold. The summing-node
-  error at the end of phase 1 is the same as in phase 3, so the charge on the island differs. The first extracted
-  core had the same pattern beside its larger constants, and the stronger TOPB driver did not change it, so it
-  comes neither from the couplings above nor from the switch skew. Phase 1 is the only hold whose charge was
-  sampled from VIN through the 1 kOhm source and the select switch rather than from the OTA, and we suspect the
-  input sample. It is not resolved.
+Phase 1 error (partly open)
+  Phase 1, array A's hold of the input sample, has an error that the other phases do not: -0.4 mV common to
+  all four conversions (-0.8 mV at ff_cold) and a part that grows faster than the input, +0.25 mV at +0.595 V
+  and -0.97 mV at -0.595 V (+0.13 and -1.58 mV at ff_cold), which set err_pct at tt and ff_cold. The summing-node
+  error at the end of phase 1 is the same as in phase 3, so the charge on the island differs. Phase 1 is the only
+  hold whose charge was sampled from VIN through the 1 kOhm source and the select switch rather than from the
+  OTA's output.
 
+  A copy of the residue deck with the input sources at 1 Ohm took the extracted core at tt from 0.081% to
+  0.044%, and phase 1 then behaved like the others. The input pins carried 2 to 6 mV of disturbance at the
+  moment the summing plates opened (schematic probe of phase 0's end), from the charge that the opening
+  summing-plate switches put onto the plates: the signal plates sit behind 1 kOhm and the select switch, whose
+  two sides differ in resistance with the input, so a common-mode kick leaves a differential error that grows
+  with the input. In the other phases the OTA's output holds the bus. The summing-plate switches (and the hold
+  switches that share their diffusion chain) were halved to w = 3 um. On the schematic at tt err_pct fell from
+  0.036% to 0.011% (each array's gain error from -0.03% to +0.006%), and on the extracted core from 0.081% to
+  0.066% at tt and from 0.132% to 0.101% at ff_cold (0.049% at ss_cold). Phase 1 still carries -0.25 mV common
+  to all inputs and an odd part of +0.6 mV at full scale on the extracted core, which the schematic does not
+  show, so a layout path from the switching nets to the plates of array A is the next suspect; a capacitor on
+  the input pins or dummy switches would be the next fixes to try.
 
 Simulation cost
 ---------------

@@ -298,8 +298,8 @@ P_TRACK_X = {net: 39.5 + 0.6 * k for k, net in enumerate(P_TRACKS)}
 SWITCH_TOP, SWITCH_BOTTOM = -8.4, -32.3
 
 # top-plate chain right of the block, centred on its middle row gap
-TOP_GAP_X = 67.4
-TOP_CHAIN = (26.475, 6, ["SUMN", "TN", "VCM", "TP", "SUMP"], ["HLD", "TOP", "TOP", "HLD"], ["HLDB", "TOPB", "TOPB", "HLDB"])
+TOP_GAP_X = 64.4
+TOP_CHAIN = (26.475, 3, ["SUMN", "TN", "VCM", "TP", "SUMP"], ["HLD", "TOP", "TOP", "HLD"], ["HLDB", "TOPB", "TOPB", "HLDB"])
 TOP_N_TRACK_X = {"HLD": 59.2, "TOP": 59.8}
 TOP_P_TRACK_X = {"HLDB": 75.2, "TOPB": 75.8}
 VCM_RISER_X = 76.4

@@ -100,8 +100,9 @@ about 200 CPU-minutes on a loaded machine, where load stretches a run 3 to 4 tim
 ## Using it
 
 The project needs `signoff`, the sign-off command installed on the design machine, besides ngspice 45 with
-d_cosim, Icarus Verilog, Python 3 with numpy, scipy and pytest, and KLayout's Python module (the layout is drawn
-with `$PYTHON_EXE`, or `python3` when that is not set). `signoff` judges every row of the
+d_cosim, Icarus Verilog, Python 3 with numpy, scipy and pytest, KLayout's Python module (the layout is drawn
+with `$PYTHON_EXE`, or `python3` when that is not set), and OpenROAD with the kit's stock flow scripts in
+`$FLOW_HOME` and Yosys for the sequencer's flow. `signoff` judges every row of the
 specification over the corners; only a run whose last line is SIGNOFF PASS is signed off. Rows that are not met
 or not built yet are listed in `signoff/pending`, with their reasons, so the run ends SIGNOFF OPEN until they are
 closed. Install the Python packages with `python3 -m pip install numpy scipy pytest` (and matplotlib for the
@@ -126,8 +127,10 @@ extracted core; see the simulation cost above. Runs outside CI are make targets:
 | circuits/ | one block a file: ota, cap_array, comparator, thresholds, bias, clock_phases; core and adc_core hold wiring only |
 | layout/ | the klayout.db drawing of the core: device functions, the OTA, and the arrays with the core's top cell |
 | rtl/ | the sequencer and its d_cosim wrapper |
+| model/ | the real-number SystemVerilog model of the loop, which drives the sequencer through its comparator pins |
+| flow/ | the OpenROAD flow of the sequencer on sky130_fd_sc_hd: configuration, SDC and the script that runs it |
 | benches/ | one ngspice deck per bench of the specification, and harness.inc shared by the converter benches |
 | scripts/ | measurement (adcmeas.py), stimulus generation (stimulus.py) and plots (plots.py) |
-| tests/ | pytest tests, the Icarus testbench (tests/rtl), input lists (tests/cases) |
+| tests/ | pytest tests, the sequencer's Icarus benches (tests/rtl), the model's testbench (tests/model), input lists (tests/cases), planted faults (tests/faults) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures, plots |
+| doc/ | datasheet, design review, design failures, plots |

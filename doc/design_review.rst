@@ -4,7 +4,7 @@ Design review
 The plan was read by reviewers who had no part in it, each hunting one kind of failure, and every fault they
 could show with a concrete case is kept here with its fix and the test or run that covers it. A second reading
 of the fixes found rows 10 to 13, a later reading of the plan found rows 14 to 16, and reading the residue waveforms
-and the first whole runs found rows 17 to 23. The last column says whether that test has been run on the current
+and the first whole runs found rows 17 to 24. The last column says whether that test has been run on the current
 design, and its result, with the bench named and whether the figure is from the schematic or the extracted core.
 
 .. list-table::
@@ -194,7 +194,9 @@ design, and its result, with the bench named and whether the figure is from the 
      - The bench adds to the measured wake-up the part of the synchroniser's sampling period that RDY's
        alignment spared, so wake_us is the worst case over EN phase.
      - wake bench; a sweep of EN's arrival over one CLK period at the four corners
-     - see doc/failures.rst, wake at the worst EN phase
+     - run: `make wake-sweep`, 18 EN phases a corner, swept worst 4.360 (tt), 4.532 (ss_hot), 4.572 (ss_cold)
+       and 4.233 us (ff_cold) on the schematic against bench figures 0.01 to 0.03 us higher; 4.569 us swept
+       against 4.57 to 4.59 us at ss_cold on the extracted core
    * - 23
      - Phase 2, the first phase that array B holds, moved by up to 0.035% between solvers at ss_cold: INSEL fell
        on the edge at which B sampled, and A's bus, still at the input voltage, joined the output then.
@@ -203,3 +205,12 @@ design, and its result, with the bench named and whether the figure is from the 
        have opened.
      - residue deck, gear against trap at ss_cold
      - run: every per-phase error within 0.0006% (schematic, first 8 us)
+   * - 24
+     - Phase 1, the hold of the input sample, carried up to -0.97 mV at tt and -1.58 mV at ff_cold on the
+       extracted core, more than any other phase: the summing-plate switches' charge moved the signal plates
+       through the input's source impedance as the input was sampled.
+     - risks residue
+     - Summing-plate and hold switches halved to 3 um; the rest of the phase 1 error is still open.
+     - residue bench per-phase errors on the extracted core; a copy with 1 Ohm input sources
+     - run: extracted residue 0.066% (tt), 0.049% (ss_cold), 0.101% (ff_cold), against 0.081, 0.056 and 0.132%
+       before (`signoff sim ... residue --samples 0`)

@@ -147,7 +147,9 @@ Wake-up measured at one EN phase
   ======= ================= ========== ============
 
   The bench's figure lies 0.01 to 0.03 us above the swept worst at every corner, so it no longer depends on
-  where EN falls.
+  where EN falls. The same sweep at ss_cold on the extracted core, with the summing-plate switches at 3 um
+  (`python3 scripts/wake_sweep.py --corners ss_cold`), gave a swept worst of 4.569 us at an EN delay of 182.3 ns
+  against a bench figure of 4.57 to 4.59 us over its 18 runs.
 
 Converter
 ---------

@@ -83,3 +83,17 @@ layout-png: layout
 
 clean:
 	rm -rf build
+
+# Real-number model
+# The sine and the plot read the folders of earlier model runs; name others with MODEL_PARAMS and MODEL_RAMP_RUN.
+.PHONY: model-sine inl-plot
+MODEL_PARAMS ?= build/signoff/adc.sim.agree/spec/agree/tt/model.params
+MODEL_RAMP_RUN ?= build/signoff/adc.sim.model_ramp/spec/model_ramp/ss_cold
+
+# coherent sine through the model at both speeds with the .noise estimate added, power from the CI run
+model-sine:
+	$(PYTHON) scripts/model_run.py sine --params $(MODEL_PARAMS)
+
+# INL and DNL curves of a model_ramp run (doc/inl_dnl.png is committed)
+inl-plot:
+	$(PYTHON) scripts/plot_linearity.py $(MODEL_RAMP_RUN) doc/inl_dnl.png

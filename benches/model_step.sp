@@ -1,0 +1,32 @@
+* model_step: two conversions whose residues reach every DAC level in both arrays, for each array's gain and DAC errors and the OTA's settling, 333 kS/s
+
+.param tclk=500n fastpin=1 ten=200n tdis=1
+.include vin_step.inc
+vsup vdd 0 {vdd}
+.include $ROOT/benches/harness.inc
+.include $ROOT/circuits/adc_core.sp
+
+* trap with device bypass, as in the fast conversion deck
+.option method=trap bypass=1
+
+.control
+set num_threads=1
+* XSPICE drops trtol to 1 when A devices are present, which only makes the steps smaller
+set xtrtol=7
+set wr_singlescale
+set wr_vecnames
+save srcp srcn outp outn valid a_hi a_lo b_hi b_lo xadc.p1 xadc.p1e xadc.p2 xadc.p2e
+* the second VALID comes at 7.25 us, or a period later at a corner whose bias is slower
+tran 0.5n 8u 0 2n
+let vin = v(srcp) - v(srcn)
+let vout = v(outp) - v(outn)
+let p1 = v(xadc.p1)
+let p1e = v(xadc.p1e)
+let p2 = v(xadc.p2)
+let p2e = v(xadc.p2e)
+wrdata step.txt vin vout valid a_hi a_lo b_hi b_lo p1 p1e p2 p2e
+let timepoints = length(time)
+print timepoints
+rusage trantime
+.endc
+.end

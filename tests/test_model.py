@@ -1,0 +1,118 @@
+"""The real-number model with the sequencer in Icarus, against the residue equation."""
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+
+import linearity  # noqa: E402
+import model_params  # noqa: E402
+import model_run  # noqa: E402
+
+IDEAL = os.path.join(ROOT, "tests", "cases", "model_ideal.params")
+VREF = 0.6
+LSB = 2 * VREF / 1024
+
+
+
+def variant(folder, name, **changes):
+    values, aol = model_params.read_params(IDEAL)
+    values.update(changes)
+    path = str(folder / f"{name}.params")
+    model_params.write_params(path, values, aol, name)
+    return path
+
+
+def centres():
+    return [(code + 0.5) * LSB - VREF for code in range(1024)]
+
+
+def reference_code(level, gain, vref=VREF):
+    """The residue equation with interstage gain 2 (1 + gain), ideal DAC and thresholds, decoded as if exact."""
+    residue, code = level, 511
+    for stage in range(9):
+        decision = 1 if residue > vref / 4 else (-1 if residue < -vref / 4 else 0)
+        code += decision * 2 ** (8 - stage)
+        residue = 2 * (1 + gain) * residue - decision * vref
+    return min(max(code + (1 if residue >= 0 else 0), 0), 1023)
+
+
+def test_ideal_parameters_give_every_code_at_its_centre(tmp_path):
+    codes = model_run.run_model(str(tmp_path), IDEAL, centres(), "fast", "centres")
+    assert codes == list(range(1024))
+
+
+def test_slow_speed_ideal(tmp_path):
+    levels = centres()[::37]
+    assert model_run.run_model(str(tmp_path), IDEAL, levels, "slow", "slow") == list(range(1024))[::37]
+
+
+@pytest.mark.parametrize("gain", [0.006, -0.006])
+def test_gain_error_gives_the_inl_of_the_residue_equation(tmp_path, gain):
+    params = variant(tmp_path, "gain", ratio_a=2 * (1 + gain), ratio_b=2 * (1 + gain))
+    levels = linearity.ramp_inputs(VREF, 8)
+    codes = model_run.run_model(str(tmp_path), params, levels, "fast", "ramp")
+    inl = linearity.worst(linearity.inl_dnl(linearity.transitions(levels, codes))[0])
+    expected = linearity.worst(linearity.inl_dnl(linearity.transitions(
+        levels, [reference_code(level, gain) for level in levels]))[0])
+    assert abs(expected) > 1.5
+    assert inl == pytest.approx(expected, abs=0.15)
+
+
+def test_dac_error_moves_the_codes_next_to_the_thresholds(tmp_path):
+    # A DAC 1% short puts the first-stage residue 3 mV high for every input above +Vref/4, 2.6 LSB at the input.
+    params = variant(tmp_path, "dac", dac_a=0.99, dac_b=0.99)
+    levels = [0.2, 0.4]
+    codes = model_run.run_model(str(tmp_path), params, levels, "fast", "dac")
+    ideal = [int(np.floor(512 * (level / VREF + 1))) for level in levels]
+    assert all(code > expected for code, expected in zip(codes, ideal))
+
+
+@pytest.mark.parametrize("shift", [0.12, -0.12])
+def test_comparator_offsets_within_a_quarter_of_vref_leave_the_codes(tmp_path, shift):
+    params = variant(tmp_path, "inside", th_a_hi=0.15 + shift, th_a_lo=-0.15 + shift, th_b_hi=0.15 - shift,
+                     th_b_lo=-0.15 - shift)
+    assert model_run.run_model(str(tmp_path), params, centres(), "fast", "inside") == list(range(1024))
+
+
+@pytest.mark.parametrize("shift", [0.2, -0.2])
+def test_comparator_offsets_beyond_a_quarter_of_vref_break_the_codes(tmp_path, shift):
+    params = variant(tmp_path, "beyond", th_a_hi=0.15 + shift, th_a_lo=-0.15 + shift, th_b_hi=0.15 + shift,
+                     th_b_lo=-0.15 + shift)
+    codes = model_run.run_model(str(tmp_path), params, centres(), "fast", "beyond")
+    wrong = sum(code != index for index, code in enumerate(codes))
+    assert wrong > 50
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(model_run.RunError):
+        model_run.run_model(str(tmp_path), str(tmp_path / "none.params"), [0.0], "fast", "missing")
+
+
+@pytest.mark.parametrize("line", ["tau fast", "tau", "aol 0", "colour 3", "ratio_a 2"])
+def test_garbled_parameter_file_fails(tmp_path, line):
+    with open(IDEAL) as handle:
+        text = handle.read()
+    if line.startswith("tau"):
+        text = text.replace("tau 1e-12", line)
+    elif line.startswith("aol"):
+        text = text.replace("aol 0 400", line)
+    else:
+        text += line + "\n"
+    path = tmp_path / "garbled.params"
+    path.write_text(text)
+    with pytest.raises(model_run.RunError):
+        model_run.run_model(str(tmp_path), str(path), [0.0], "fast", "garbled")
+
+
+def test_parameter_left_out_fails(tmp_path):
+    with open(IDEAL) as handle:
+        text = "".join(line for line in handle if not line.startswith("slew "))
+    path = tmp_path / "short.params"
+    path.write_text(text)
+    with pytest.raises(model_run.RunError):
+        model_run.run_model(str(tmp_path), str(path), [0.0], "fast", "short")

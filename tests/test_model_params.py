@@ -1,0 +1,215 @@
+"""Parameter extraction of scripts/model_params.py on waveforms and logs with known answers."""
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+
+import model_params  # noqa: E402
+from model_params import Phase  # noqa: E402
+
+IDEAL = os.path.join(ROOT, "tests", "cases", "model_ideal.params")
+PERIOD = 500e-9
+
+
+def ideal():
+    return model_params.read_params(IDEAL)
+
+
+# Parameter files
+
+def test_ideal_file_reads():
+    values, aol = ideal()
+    assert values["vref"] == 0.6 and values["ratio_a"] == 2 and aol == [(0.0, 400.0)]
+
+
+def test_written_file_reads_back(tmp_path):
+    values, aol = ideal()
+    values["tau"] = 1.25e-8
+    path = str(tmp_path / "back.params")
+    model_params.write_params(path, values, [(-0.6, 83.1), (0.0, 84.1), (0.6, 83.1)], "test")
+    again, levels = model_params.read_params(path)
+    assert again == values and levels == [(-0.6, 83.1), (0.0, 84.1), (0.6, 83.1)]
+
+
+@pytest.mark.parametrize("change", ["drop", "garble", "unknown", "twice", "falling aol", "no aol", "negative tau"])
+def test_bad_files_fail(tmp_path, change):
+    with open(IDEAL) as handle:
+        lines = handle.read().split("\n")
+    if change == "drop":
+        lines = [line for line in lines if not line.startswith("beta")]
+    elif change == "garble":
+        lines = [line.replace("2e-9", "2n") for line in lines]
+    elif change == "unknown":
+        lines.append("gain 3")
+    elif change == "twice":
+        lines.append("tau 1e-9")
+    elif change == "falling aol":
+        lines += ["aol -1 60"]
+    elif change == "no aol":
+        lines = [line for line in lines if not line.startswith("aol")]
+    else:
+        lines = [line.replace("tau 1e-12", "tau -1e-12") for line in lines]
+    path = tmp_path / "bad.params"
+    path.write_text("\n".join(lines))
+    with pytest.raises(model_params.ParamError):
+        model_params.read_params(str(path))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(model_params.ParamError):
+        model_params.read_params(str(tmp_path / "none.params"))
+
+
+# Residue equation
+
+def test_finite_gain_divides_by_one_plus_one_over_loop_gain():
+    values, _ = ideal()
+    values["beta"] = 0.5
+    level = model_params.held_residue(0.2, 0, 2.0, 1.0, 0.0, 0.0, values, [(0.0, 60.0)])
+    assert level == pytest.approx(0.4 * 500 / 501, rel=1e-9)
+
+
+def test_residue_terms_and_signs():
+    values, _ = ideal()
+    aol = [(0.0, 400.0)]
+    assert model_params.held_residue(0.3, 1, 2.002, 1.0, 0.0, 0.0, values, aol) == pytest.approx(0.0006)
+    assert model_params.held_residue(-0.3, -1, 2.0, 0.99, 1e-3, 0.0, values, aol) == pytest.approx(-0.006 + 1e-3)
+
+
+def test_linear_settling_is_one_exponential():
+    assert model_params.settled(0.0, 0.1, 50e-9, 1e9, 10e-9) == pytest.approx(0.1 * (1 - math.exp(-5)))
+
+
+def test_large_step_slews_first():
+    # 0.5 V with slew * tau = 0.1 V: 40 ns of slewing, then 60 ns of settling from 0.1 V away
+    level = model_params.settled(0.0, -0.5, 100e-9, 1e7, 10e-9)
+    assert level == pytest.approx(-0.5 + 0.1 * math.exp(-6))
+    assert model_params.settled(0.0, -0.5, 20e-9, 1e7, 10e-9) == pytest.approx(-0.2)
+
+
+def test_gain_levels_pair_up_and_sort():
+    text = "level_1_v = 6e-01\naol_1_db = 83.1\nlevel_2_v = -6e-01\naol_2_db = 82.0\n"
+    assert model_params.gain_levels(text) == [(-0.6, 82.0), (0.6, 83.1)]
+
+
+@pytest.mark.parametrize("text", ["level_1_v = 0\n", "level_1_v = 0\naol_1_db = 80\nerror: no gain at level 2\n",
+                                  "level_1_v = 0\naol_1_db = nan\n", ""])
+def test_gain_levels_that_do_not_parse_fail(text):
+    with pytest.raises(model_params.ParamError):
+        model_params.gain_levels(text)
+
+
+# Comparator trip points
+
+def comparator_record(trip, upward=True, delay=1e-9):
+    period, vdd = 20e-9, 1.8
+    time = np.arange(0, 1.2e-6, 0.05e-9)
+    clock = np.where((time % period) < period / 2, vdd, 0.0)
+    ramp = -0.05 + 0.1 * time / time[-1]
+    decided = np.zeros_like(time)
+    for edge in np.arange(0, time[-1], period):
+        level = np.interp(edge, time, ramp)
+        high = level > trip if upward else level < trip
+        decided[time >= edge + delay] = vdd if high else 0.0
+    return time, clock, ramp, decided, vdd
+
+
+@pytest.mark.parametrize("trip", [0.0123, -0.0211])
+def test_trip_point_of_a_rising_latch(trip):
+    time, clock, ramp, latch, vdd = comparator_record(trip)
+    level, delay = model_params.trip_point(time, clock, ramp, latch, vdd, 50e-9)
+    step = 0.1 * 20e-9 / time[-1]
+    assert abs(level - trip) <= step
+    assert delay == pytest.approx(1e-9, abs=0.1e-9)
+
+
+def test_latch_that_falls_along_the_ramp_fails():
+    time, clock, ramp, latch, vdd = comparator_record(0.01, upward=False)
+    with pytest.raises(model_params.ParamError):
+        model_params.trip_point(time, clock, ramp, latch, vdd, 50e-9)
+
+
+def test_latch_that_never_moves_fails():
+    time, clock, ramp, latch, vdd = comparator_record(0.2)
+    with pytest.raises(model_params.ParamError):
+        model_params.trip_point(time, clock, ramp, latch, vdd, 50e-9)
+
+
+# Settling and the array fit
+
+def settling_record(tau, slew, steps, hold=237e-9):
+    """An output that slews and settles as the model says, one hold of each step, with a 10 ns gap between holds."""
+    time = np.arange(0, len(steps) * (hold + 10e-9), 0.1e-9)
+    out = np.zeros_like(time)
+    phases, level, begins = [], 0.0, 0.0
+    for number, step in enumerate(steps, start=1):
+        target = level + step
+        inside = (time >= begins) & (time < begins + hold)
+        out[inside] = [model_params.settled(level, target, moment - begins, slew, tau) for moment in time[inside]]
+        end = model_params.settled(level, target, hold, slew, tau)
+        out[(time >= begins + hold) & (time < begins + hold + 10e-9)] = end
+        phases.append(Phase(0, number, 0, level, level, end, begins, begins + hold))
+        level, begins = end, begins + hold + 10e-9
+    return {"time": time, "vout": out}, phases
+
+
+@pytest.mark.parametrize("tau", [8e-9, 20e-9])
+def test_settling_finds_tau_and_slew(tau):
+    table, phases = settling_record(tau, 20e6, [0.3, -0.6, 0.2, -0.1, 0.05, 0.5])
+    found_tau, found_slew = model_params.settling(table, phases)
+    assert found_tau == pytest.approx(tau, rel=0.03)
+    # the fastest 2 ns secant from 5 ns on: the 0.6 V step slews at 20 V/us for 10 ns or more
+    assert found_slew == pytest.approx(20e6, rel=0.05)
+
+
+def test_settling_needs_four_steps():
+    table, phases = settling_record(10e-9, 20e6, [0.3, -0.3, 0.001])
+    with pytest.raises(model_params.ParamError):
+        model_params.settling(table, phases)
+
+
+def test_dead_time_is_what_the_hold_leaves_of_half_a_period():
+    phases = [Phase(0, 1, 0, 0, 0, 0, 1e-6, 1e-6 + 237e-9), Phase(0, 2, 0, 0, 0, 0, 2e-6, 2e-6 + 239e-9)]
+    assert model_params.dead_time(phases, PERIOD) == pytest.approx(12e-9)
+
+
+def synthetic_phases(ratio, dac, offset, values, aol):
+    phases, generator = [], np.random.default_rng(3)
+    for conversion in range(3):
+        sample, start = float(generator.uniform(-0.55, 0.55)), 0.0
+        for number in range(1, 10):
+            decision = 1 if sample > 0.15 else (-1 if sample < -0.15 else 0)
+            phase = Phase(conversion, number, decision, sample, start, 0.0, 0.0, 0.0)
+            phase.end = model_params.residue(phase, ratio[number % 2], dac[number % 2], offset[number % 2], values,
+                                             aol, PERIOD)
+            phases.append(phase)
+            sample = start = phase.end
+    return phases
+
+
+def test_fit_recovers_each_arrays_gain_dac_and_offset():
+    values, _ = ideal()
+    values.update(tau=14e-9, slew=27e6, dead_time=12.7e-9, beta=0.44)
+    aol = [(-0.6, 83.0), (0.0, 84.0), (0.6, 83.0)]
+    # index 1 is array A (odd phases), index 0 array B
+    ratio, dac, offset = (2.0026, 1.9978), (1.0001, 0.9979), (2.8e-5, -7.5e-6)
+    phases = synthetic_phases(ratio, dac, offset, values, aol)
+    found_a = model_params.fit_array(phases, "a", values, aol, PERIOD)
+    found_b = model_params.fit_array(phases, "b", values, aol, PERIOD)
+    assert found_a[:3] == pytest.approx((1.9978, 0.9979, -7.5e-6), abs=2e-7)
+    assert found_b[:3] == pytest.approx((2.0026, 1.0001, 2.8e-5), abs=2e-7)
+    assert max(found_a[3], found_b[3]) < 1e-7
+
+
+def test_fit_with_too_few_phases_fails():
+    values, _ = ideal()
+    values.update(tau=14e-9, slew=27e6, dead_time=12.7e-9)
+    phases = synthetic_phases((2.0, 2.0), (1.0, 1.0), (0.0, 0.0), values, [(0.0, 80.0)])[:9]
+    with pytest.raises(model_params.ParamError):
+        model_params.fit_array(phases, "a", values, [(0.0, 80.0)], PERIOD)

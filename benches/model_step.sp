@@ -16,8 +16,8 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save srcp srcn outp outn valid a_hi a_lo b_hi b_lo xadc.p1 xadc.p1e xadc.p2 xadc.p2e
-* the second VALID comes at 7.25 us, or a period later at a corner whose bias is slower
-tran 0.5n 8u 0 2n
+* the second VALID comes at 7.25 us, or a period later where the bias comes up slowly
+tran 0.5n 8.5u 0 2n
 let vin = v(srcp) - v(srcn)
 let vout = v(outp) - v(outn)
 let p1 = v(xadc.p1)

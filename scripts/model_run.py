@@ -265,8 +265,8 @@ def command_agree():
     transistor_codes = [transistor[index] for index in range(len(levels))]
     for level, first, second in zip(levels, transistor_codes, model):
         print(f"# vin={level:+.6f} V transistor={first:4d} model={second:4d} ideal={adcmeas.ideal_code(level, vref):4d}")
-    print("transistor_codes = " + ",".join(map(str, transistor_codes)))
-    print("model_codes = " + ",".join(map(str, model)))
+    print("# transistor codes " + " ".join(map(str, transistor_codes)))
+    print("# model codes " + " ".join(map(str, model)))
     print(f"code_diff_lsb = {max(abs(first - second) for first, second in zip(transistor_codes, model))}")
 
 

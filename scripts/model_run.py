@@ -5,7 +5,6 @@ agreement with the transistors on the 16 fast DC inputs, and a coherent sine."""
 import argparse
 import concurrent.futures
 import csv
-import math
 import os
 import re
 import subprocess
@@ -267,7 +266,14 @@ def command_agree():
         print(f"# vin={level:+.6f} V transistor={first:4d} model={second:4d} ideal={adcmeas.ideal_code(level, vref):4d}")
     print("# transistor codes " + " ".join(map(str, transistor_codes)))
     print("# model codes " + " ".join(map(str, model)))
-    print(f"code_diff_lsb = {max(abs(first - second) for first, second in zip(transistor_codes, model))}")
+    print(f"code_diff_lsb = {code_difference(transistor_codes, model)}")
+
+
+def code_difference(first, second):
+    """Largest absolute difference between two code lists of the same inputs."""
+    if len(first) != len(second) or not first:
+        raise RunError("the code lists differ in length or are empty")
+    return max(abs(one - other) for one, other in zip(first, second))
 
 
 def report_cpu(runs, started):

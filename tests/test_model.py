@@ -116,3 +116,14 @@ def test_parameter_left_out_fails(tmp_path):
     path.write_text(text)
     with pytest.raises(model_run.RunError):
         model_run.run_model(str(tmp_path), str(path), [0.0], "fast", "short")
+
+
+@pytest.mark.parametrize("first, second", [([5, 9, 12], [5, 11, 12]), ([5, 11, 12], [5, 9, 12]), ([7], [4])])
+def test_code_difference_is_the_largest_either_way(first, second):
+    assert model_run.code_difference(first, second) == max(abs(a - b) for a, b in zip(first, second))
+    assert model_run.code_difference(first, second) in (2, 3)
+
+
+def test_code_lists_of_unequal_length_fail():
+    with pytest.raises(model_run.RunError):
+        model_run.code_difference([1, 2], [1])

@@ -213,3 +213,69 @@ def test_fit_with_too_few_phases_fails():
     phases = synthetic_phases((2.0, 2.0), (1.0, 1.0), (0.0, 0.0), values, [(0.0, 80.0)])[:9]
     with pytest.raises(model_params.ParamError):
         model_params.fit_array(phases, "a", values, [(0.0, 80.0)], PERIOD)
+
+
+def test_comparator_delay_is_the_slowest_whichever_comparator_it_is():
+    names = ["a_hi", "a_lo", "b_hi", "b_lo", "b_zero"]
+    for slow in ("a_lo", "b_zero"):
+        table = {}
+        for name in names:
+            time, clock, ramp, latch, vdd = comparator_record(0.01, delay=2e-9 if name == slow else 1e-9)
+            table.update({"time": time, f"ck_{name[0]}": clock, f"x_{name}": ramp, f"q_{name}": latch})
+        found = model_params.trip_points(table, vdd, 50e-9)
+        assert found["comparator_delay"] == pytest.approx(2e-9, abs=0.1e-9)
+        assert all(abs(found[f"th_{name}"] - 0.01) < 2e-3 for name in names)
+
+
+
+def converter_record(outputs, decisions, inputs, vdd=1.8):
+    """Two conversions as the step run writes them: VALID pulses, phase edges, held outputs and the latches."""
+    time = np.arange(0, 8.5e-6, 0.5e-9)
+    names = ("vout", "valid", "p1", "p1e", "p2", "p2e", "a_hi", "a_lo", "b_hi", "b_lo", "vin")
+    table = {name: np.zeros_like(time) for name in names}
+    table["time"] = time
+    half = PERIOD / 2
+    for conversion, valid in enumerate((4.752e-6, 7.752e-6)):
+        table["valid"][(time >= valid) & (time < valid + PERIOD)] = vdd
+        end0 = valid - 5 * PERIOD
+        table["vin"][time >= end0 - 1e-6] = inputs[conversion]
+        for number in range(1, 10):
+            begins, ends = end0 + (number - 1) * half + 14e-9, end0 + number * half + 1.8e-9
+            which, array = ("1", "a") if number % 2 else ("2", "b")
+            inside = (time >= begins) & (time < ends + 4e-9)
+            table[f"p{which}"][inside] = vdd
+            table[f"p{which}e"][(time >= begins) & (time < ends)] = vdd
+            table["vout"][time >= begins] = outputs[conversion][number - 1]
+            decision = decisions[conversion][number - 1]
+            table[f"{array}_hi"][inside] = vdd if decision == 1 else 0.0
+            table[f"{array}_lo"][inside] = vdd if decision >= 0 else 0.0
+    return table
+
+
+def test_hold_phases_read_samples_decisions_and_ends():
+    outputs = [[0.1 * number for number in range(1, 10)], [-0.05 * number for number in range(1, 10)]]
+    decisions = [[1, 0, -1, 1, 0, -1, 1, 0, -1], [-1, -1, 0, 0, 1, 1, 0, 0, 1]]
+    table = converter_record(outputs, decisions, (0.4, -0.3))
+    phases = model_params.hold_phases(table, PERIOD, 1.8)
+    assert len(phases) == 18
+    first, second = phases[0], phases[9]
+    assert (first.sample, first.start, first.end, first.decision) == pytest.approx((0.4, 0.0, 0.1, 1))
+    assert (second.sample, second.start, second.end, second.decision) == pytest.approx((-0.3, 0.0, -0.05, -1))
+    assert (phases[4].sample, phases[4].start, phases[4].end) == pytest.approx((0.4, 0.4, 0.5))
+    assert [phase.decision for phase in phases] == decisions[0] + decisions[1]
+    assert model_params.dead_time(phases, PERIOD) == pytest.approx(12.2e-9, abs=0.6e-9)
+
+
+def test_hold_phases_need_two_conversions():
+    table = converter_record([[0.0] * 9] * 2, [[0] * 9] * 2, (0.0, 0.0))
+    table["valid"][table["time"] > 6e-6] = 0.0
+    with pytest.raises(model_params.ParamError):
+        model_params.hold_phases(table, PERIOD, 1.8)
+
+
+def test_latches_that_contradict_each_other_fail():
+    table = converter_record([[0.0] * 9] * 2, [[0] * 9] * 2, (0.0, 0.0))
+    table["a_hi"][:] = 1.8
+    table["a_lo"][:] = 0.0
+    with pytest.raises(model_params.ParamError):
+        model_params.hold_phases(table, PERIOD, 1.8)

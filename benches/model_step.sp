@@ -6,8 +6,9 @@ vsup vdd 0 {vdd}
 .include $ROOT/benches/harness.inc
 .include $ROOT/circuits/adc_core.sp
 
-* trap with device bypass, as in the fast conversion deck
-.option method=trap bypass=1
+* Gear without device bypass, as the residue deck and the harness set it. Trap with bypass, as the fast
+* conversion deck runs, moved one phase's error by 0.6 mV at ss_cold, array A's fitted gain and DAC by 0.05 to
+* 0.07%, and the model's INL from 0.40 to 0.22 LSB.
 
 .control
 set num_threads=1

@@ -12,7 +12,7 @@ class LinearityError(Exception):
     pass
 
 
-def ramp_inputs(full_scale, points_per_code, beyond=16, bits=BITS):
+def ramp_inputs(full_scale, points_per_code, beyond=100, bits=BITS):
     """A stepped ramp, points_per_code inputs to an ideal LSB, from beyond LSB below -full_scale to as far above
     +full_scale, so that a gain error cannot push the end transitions out of it."""
     step = 2 * full_scale / (1 << bits) / points_per_code

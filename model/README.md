@@ -43,8 +43,9 @@ up any error in it.
 
 ## Benches
 
-`model_ramp` runs the block runs, then a stepped ramp through the model with 16 inputs per LSB from 16 LSB below
--Vref to 16 LSB above +Vref, so that a gain error cannot push the end transitions out of the ramp. Each code
+`model_ramp` runs the block runs, then a stepped ramp through the model with 16 inputs per LSB from 100 LSB
+(117 mV) below -Vref to as far above +Vref, so that a gain error of several percent still leaves the end
+transitions inside the ramp. Each code
 transition is placed from the number of inputs below it. INL is taken against the straight line through the first
 and last transitions (end-point line), which removes offset and gain error, and DNL against the LSB of that line;
 the bench prints the worst absolute values as `inl_lsb` and `dnl_lsb` and writes both curves to
@@ -65,3 +66,75 @@ code lists and `code_diff_lsb`, the largest difference. Any failed simulation, m
 the CI run's power. It is an estimate from the model: no clock jitter or aperture error, the slow speed uses the
 fast speed's parameters, and ngspice's devices are silent in a transient, so noise enters only through that
 figure.
+
+## Runs
+
+Every figure below is from the model with parameters from block runs on the extracted core (capacitance only),
+with the schematic comparators, thresholds, bias and phase generator, run by `signoff sim` on this machine with
+8 cores shared with other jobs (load average 3 to 6). CPU times are for that load, which stretches a run by
+about 1.5 to 2 times against an idle core.
+
+| Bench | Corner | Figure | Limit |
+|---|---|---|---|
+| model_ramp | ss_cold | INL 0.40 LSB, DNL 0.50 LSB | INL 1 LSB |
+| model_ramp | ss_hot | INL 0.21 LSB, DNL 0.19 LSB | INL 1 LSB |
+| agree | tt | 0 LSB, every code ideal on both | 1 LSB |
+| agree | ss_hot | 0 LSB, every code ideal on both | 1 LSB |
+| agree | ss_cold | 0 LSB, every code ideal on both | 1 LSB |
+| agree | ff_cold | 1 LSB: the transistors give 0, 191, 254 and 255 for the four inputs below -Vref/4, the model 1, 192, 255 and 256 | 1 LSB |
+| fault bias_resistor_long, model_ramp | ss_cold | INL 14.7 LSB (tau 29.6 ns, slew 18.1 V/us, ratio_a -4.6%) | must fail |
+| fault bias_resistor_long, model_ramp | ss_hot | INL 1.7 LSB (tau 28.9 ns, slew 14.6 V/us) | must fail |
+
+`doc/inl_dnl.png` is drawn from the model_ramp run at ss_cold (`signoff sim signoff/adc.toml model_ramp --corner
+ss_cold --out build/signoff/model-ramp`). The parameters that the block runs gave (from the agree runs, whose
+block runs are the same as model_ramp's):
+
+| Parameter | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| aol at 0 V and at +/-0.6 V (dB) | 90.0, 89.4 | 87.2, 84.5 | 84.1, 83.1 | 90.6, 90.2 |
+| tau (ns) | 9.3 | 13.2 | 13.9 | 6.9 |
+| slew (V/us) | 23.7 | 29.9 | 27.3 | 27.5 |
+| dead_time (ns) | 7.8 | 11.1 | 12.7 | 5.7 |
+| ratio_a / 2 - 1 (%) | +0.059 | +0.031 | -0.154 | +0.098 |
+| dac_a - 1 (%) | +0.083 | +0.028 | -0.274 | +0.101 |
+| offset_a (mV) | +0.031 | -0.138 | -0.093 | +0.095 |
+| ratio_b / 2 - 1 (%) | +0.076 | +0.059 | +0.123 | +0.016 |
+| dac_b - 1 (%) | +0.046 | -0.002 | +0.004 | +0.016 |
+| offset_b (mV) | +0.014 | +0.043 | +0.039 | +0.075 |
+| th_a_hi, th_a_lo (mV) | 142, -144 | 144, -144 | 142, -142 | 142, -142 |
+| th_b_hi, th_b_lo, th_b_zero (mV) | 117, -149, -1 | 121, -149, -1 | 117, -147, -1 | 117, -147, -1 |
+| comparator_delay (ns) | 0.46 | 0.69 | 0.97 | 0.31 |
+| largest misfit of the array fit (mV) | 0.50 | 0.78 | 0.68 | 0.94 |
+
+The comparator trip points are read at 2 mV steps, so they are good to about 1 mV.
+
+| Run | CPU (s) |
+|---|---|
+| gain, three levels | 9 to 29 |
+| comparators | 18 to 29 |
+| step, two conversions, 8.5 us, gear | 254 to 407 (15,400 timepoints at ss_cold) |
+| fast conversion deck inside agree | 1,211 at tt, 1,003 at ss_hot, 1,094 at ss_cold, 1,135 at ff_cold |
+
+The block runs of one corner take about 6.5 CPU-minutes at this load, so about 3.5 at idle, which is more than the
+2 minutes aimed at. The step run is most of it. Trap with device bypass cut it by 40% but moved the fit (see its
+deck), and a 10 ns maximum step moved a residue by 0.5 mV, so neither is taken.
+
+`make model-sine` with the parameters of the ss_cold model_ramp run gives SNDR 59.8 dB, ENOB 9.64 bits and a
+figure of merit of 1,037 fJ per conversion step at 333 kS/s (275.8 uW) and 1,330 fJ at 41.7 kS/s (44.2 uW).
+With the tt parameters it gives 60.1 dB, 9.69 bits, 999 fJ and 1,281 fJ. This is an estimate from the model, with noise from the .noise figure and no jitter.
+
+## Open points
+
+- At ff_cold the model and the transistors differ by 1 LSB on the inputs below -Vref/4, which is the limit. The
+  array fit leaves the input hold (phase 1) about 0.9 mV low at -0.55 V and 0.7 mV low at +0.53 V, and the
+  model has no term of its own for that hold.
+- The model has one set of thresholds per comparator, from the comparator bench. In the step runs B's
+  comparators do not always decide as those trip points say: at ss_cold B gives 0 for -0.224 V (trip point
+  -0.147 V) and for +0.164 V (trip point +0.117 V), and at tt and ss_hot A gives 0 for +0.152 V (trip point
+  +0.142 to +0.144 V). The redundancy absorbs this, so the codes are right, but the margin left to the
+  +/-0.3 V reach of a 0 decision is smaller than the comparator bench shows. The count is printed as
+  `decisions_unlike_trips`.
+- B's upper comparator trips 33 mV (29 mV at ss_hot) below its nominal +150 mV threshold at every corner, while
+  the other three are within 8 mV; a slower clock in the comparator run gave the same, so it is not kick charge
+  left on the ladder taps.
+- The slow speed has no block runs of its own, so its INL is not measured.

@@ -38,7 +38,7 @@ The fit of ratio, DAC and offset uses the measured tau, slew, dead time and gain
 charged to settling and not to the array. Its largest misfit is printed as `fit_misfit_mv`. The memory term is
 held at zero because the previous output equals the sample in every phase but the first, so two conversions
 cannot tell it from the array's gain, and the residue bench shows no memory since the OTA's inputs are tied to VCM
-in the non-overlap gaps. The value of beta hardly matters with a loop gain near 7,000, and the fitted ratio takes
+in the non-overlap gaps. The value of beta hardly matters with a loop gain of 7,000 or more, and the fitted ratio takes
 up any error in it.
 
 ## Benches

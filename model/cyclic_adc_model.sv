@@ -222,6 +222,9 @@ module cyclic_adc_model #(
     if (b_samp1 && !pre) begin
       sample_b = out;
       decide(out, zero ? th_b_zero : th_b_hi, th_b_lo, hi, lo, decision_b);
+
+      // the final bit is 1 for a residue exactly on its threshold
+      if (zero) hi = out >= th_b_zero;
       b_hi <= #(comparator_delay * 1e9) hi;
       b_lo <= #(comparator_delay * 1e9) lo;
     end

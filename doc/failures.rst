@@ -79,6 +79,15 @@ Wrong decision at ff_cold in the block bench
   Trapezoidal ringing at the maximum step made the threshold read -35 mV (comparator bench). The block benches use
   Gear integration.
 
+B's upper trip point 33 mV low (open)
+  The model's comparator run (`benches/model_comparators.sp`, the four comparators on the thresholds block, a
+  2 mV-a-clock ramp across each trip point) finds B's upper comparator tripping at about +117 mV instead of
+  +150 mV at every corner (29 mV low at ss_hot), while the other three lie within 8 mV of their taps. A 200 ns
+  clock gave the same, so it is not charge left on the ladder taps by kickback; the cause is not found. Inside
+  the converter some decisions also differ from these trip points (B decided 0 for -0.224 V and +0.164 V at
+  ss_cold, A decided 0 for +0.152 V at tt and ss_hot). The redundancy absorbs every such error within Vref/4,
+  so no code moves, but the margin is smaller than the comparator bench suggests.
+
 Clock phases
 ------------
 

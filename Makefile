@@ -99,6 +99,7 @@ sequencer-bench:
 .PHONY: model-sine inl-plot
 MODEL_PARAMS ?= build/signoff/adc.sim.agree/spec/agree/tt/model.params
 MODEL_RAMP_RUN ?= build/signoff/adc.sim.model_ramp/spec/model_ramp/ss_cold
+MODEL_RAMP_LABEL ?= signoff sim model_ramp --corner ss_cold
 
 # coherent sine through the model at both speeds with the .noise estimate added, power from the CI run
 model-sine:
@@ -106,4 +107,4 @@ model-sine:
 
 # INL and DNL curves of a model_ramp run (doc/inl_dnl.png is committed)
 inl-plot:
-	$(PYTHON) scripts/plot_linearity.py $(MODEL_RAMP_RUN) doc/inl_dnl.png
+	$(PYTHON) scripts/plot_linearity.py $(MODEL_RAMP_RUN) doc/inl_dnl.png --label "$(MODEL_RAMP_LABEL)"

@@ -33,6 +33,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="model_ramp run folder, for example build/signoff/model-ramp/spec/model_ramp/ss_cold")
     parser.add_argument("out", help="PNG file to write")
+    parser.add_argument("--label", required=True, help="the run that made the data, for the title")
     args = parser.parse_args()
     codes, inl, dnl = read_curves(os.path.join(args.run, "linearity_fast.csv"))
     corner = os.path.basename(os.path.normpath(args.run))
@@ -41,7 +42,7 @@ def main():
     top.plot(codes, inl, lw=0.6)
     top.set_ylabel("INL (LSB)")
     top.set_title(f"Model with parameters from block runs on the extracted core, {corner}, 333 kS/s\n"
-                  "INL against the line through the first and last transitions", fontsize=8)
+                  f"INL against the line through the first and last transitions; {args.label}", fontsize=8)
     bottom.plot(codes[:-1], dnl[:-1], lw=0.6)
     bottom.set_ylabel("DNL (LSB)")
     bottom.set_xlabel("code")

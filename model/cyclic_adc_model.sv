@@ -198,26 +198,30 @@ module cyclic_adc_model #(
     b_lo = 1'b0;
   end
 
+  // Output at the end of a phase
+  task automatic end_phase(input logic holding, input logic nulling, input real sample, input int decision,
+                           input real ratio, input real dac, input real offset);
+    real available;
+    available = ($realtime - last_edge) * 1e-9 - dead_time;
+    last_edge = $realtime;
+    if (pre) begin
+      out = 0.0;
+      previous_residue = 0.0;
+    end else if (holding) begin
+      out = settled(out, held_residue(sample, decision, ratio, dac, offset), available);
+      previous_residue = out;
+    end else if (nulling) begin
+      out = 0.0;
+      previous_residue = 0.0;
+    end
+  endtask
+
   // End of a CLK-high phase
   // The controls read here are those of the phase that is ending, since the sequencer's registers change after
   // this block has run.
   always @(negedge clk) begin : high_phase_end
-    real  available, residue;
     logic hi, lo;
-    available = ($realtime - last_edge) * 1e-9 - dead_time;
-    last_edge = $realtime;
-
-    if (pre) begin
-      out = 0.0;
-      previous_residue = 0.0;
-    end else if (a_hold1) begin
-      residue = held_residue(sample_a, decision_a, ratio_a, dac_a, offset_a);
-      out = settled(out, residue, available);
-      previous_residue = out;
-    end else if (az1) begin
-      out = 0.0;
-      previous_residue = 0.0;
-    end
+    end_phase(a_hold1, az1, sample_a, decision_a, ratio_a, dac_a, offset_a);
 
     if (b_samp1 && !pre) begin
       sample_b = out;
@@ -232,22 +236,8 @@ module cyclic_adc_model #(
 
   // End of a CLK-low phase
   always @(posedge clk) begin : low_phase_end
-    real  available, residue;
     logic hi, lo;
-    available = ($realtime - last_edge) * 1e-9 - dead_time;
-    last_edge = $realtime;
-
-    if (pre) begin
-      out = 0.0;
-      previous_residue = 0.0;
-    end else if (b_hold2) begin
-      residue = held_residue(sample_b, decision_b, ratio_b, dac_b, offset_b);
-      out = settled(out, residue, available);
-      previous_residue = out;
-    end else if (az2) begin
-      out = 0.0;
-      previous_residue = 0.0;
-    end
+    end_phase(b_hold2, az2, sample_b, decision_b, ratio_b, dac_b, offset_b);
 
     if (a_samp2 && !pre) begin
       sample_a = a_insel ? vin : out;

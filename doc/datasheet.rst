@@ -91,3 +91,206 @@ two arrays between the loop and sampling, and CODE with its VALID comes on the r
 the next conversion. Conversions run back to back, and VALID comes five clock periods after the input sample.
 After EN rises the bias raises RDY, and the sequencer starts its first conversion within 0.75 us of RDY. EN low
 resets the sequencer at once, so a conversion that EN interrupts gives no VALID.
+
+Performance
+-----------
+
+Every row of the specification, from the CI run of commit fd81aca (`.ci/run` on a clean clone). "Extracted"
+means the converter benches with the drawn core extracted and the other blocks as schematics; "model" means the
+real-number model with parameters from block runs on the extracted core at the same corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 18 12 28
+
+   * - Row
+     - Limit
+     - Worst (corner)
+     - tt
+     - Source
+   * - Code error, 16 DC inputs, 333 kS/s
+     - 1 LSB at tt, 2 LSB
+     - 0 LSB
+     - 0 LSB
+     - extracted, conv_fast, four corners
+   * - Code error, 8 DC inputs, 41.7 kS/s
+     - 1 LSB at tt, 2 LSB
+     - 0 LSB
+     - 0 LSB
+     - extracted, conv_slow, four corners
+   * - Residue error at the end of each phase
+     - 0.15%
+     - 0.101% (ff_cold)
+     - 0.066%
+     - extracted, residue, four corners
+   * - Residue error, 8 mismatch samples
+     - 0.15%
+     - 0.107% (sample 8)
+     - 0.067 to 0.107%
+     - extracted, residue, fixed seeds at tt
+   * - Differential loop phase margin
+     - 60 deg
+     - 81.3 deg (ss_cold, FAST = 1)
+     - 86.1 deg
+     - extracted core with the bias block, stability, both speeds, both hold configurations and auto-zero
+   * - Common-mode loop phase margin
+     - 60 deg
+     - 87.8 deg (ff_cold, FAST = 0)
+     - 87.9 deg
+     - the same
+   * - Reference current 2 us after a supply ramp or enable
+     - 95 to 105%
+     - 100.0%
+     - 100.0%
+     - schematic bias, startup, four corners, both speeds
+   * - Supply power, 333 kS/s, mid-scale
+     - 300 uW
+     - 275.5 uW
+     - 275.5 uW
+     - extracted, power, tt
+   * - Supply power, 41.7 kS/s, mid-scale
+     - 75 uW
+     - 44.2 uW
+     - 44.2 uW
+     - extracted, power, tt
+   * - Enable to the first correct code, worst EN phase
+     - 5 us
+     - 4.59 us (ss_cold)
+     - 4.38 us
+     - extracted, wake, four corners
+   * - Code error after a 10 us supply ramp with EN high
+     - 1 LSB
+     - 0 LSB
+     - 0 LSB
+     - extracted, ramp, tt and ss_cold
+   * - INL over a full ramp
+     - 1 LSB
+     - 0.42 LSB (ss_cold)
+     - not run
+     - model, model_ramp, ss_hot (0.17 LSB) and ss_cold; DNL 0.44 LSB worst
+   * - Model codes against transistor codes, 16 DC inputs
+     - 1 LSB
+     - 0 LSB (every corner)
+     - 0 LSB
+     - model and extracted, agree, four corners
+   * - Sequencer testbench failures
+     - 0
+     - 0
+     - 0
+     - Icarus, sequencer, 2,098 codes checked
+   * - Unknown outputs after reset
+     - 0
+     - 0
+     - 0
+     - Icarus, sequencer, 52 reads of every output
+   * - Setup and hold slack, slow library, 5% derate
+     - 0 ns
+     - 2.608 and 0.768 ns
+     -
+     - OpenROAD flow of the sequencer
+   * - Setup and hold slack, fast library, 5% derate
+     - 0 ns
+     - 4.356 and 0.205 ns
+     -
+     - the same
+   * - Routing, DRC and antenna violations
+     - 0
+     - 0
+     -
+     - the same
+   * - Input-referred noise (stretch)
+     - 0.35 LSB
+     - 0.179 LSB (ss_hot)
+     - 0.174 LSB
+     - estimate from .noise, schematic OTA with kit capacitors for the arrays
+   * - Power-down supply current (stretch)
+     - 50 nA
+     - 12.9 nA
+     - 12.9 nA
+     - extracted, powerdown, tt
+   * - Core area (stretch)
+     - none
+     - 69,744 um2
+     -
+     - LVS of the drawn core
+
+Linearity
+---------
+
+The converter's INL and DNL come from the real-number model over a full ramp (16 inputs per code), with its
+parameters from block runs on the extracted core at the same corner. INL is taken against the straight line through
+the first and last code transitions. On the 16 DC inputs at 333 kS/s the model and the transistors give
+exactly the same codes at every corner (agree row, 0 LSB).
+
+.. image:: inl_dnl.png
+
+Residue error per phase
+-----------------------
+
+The residue error is the difference between each phase's residue, read 2 ns before the phase ends, and 2 r - d Vref
+from the previous residue, as a share of the full-scale residue (1.2 V). Phase 1, the hold of the input sample,
+carries the largest error on the extracted core.
+
+.. image:: residue_phases.png
+
+Wake-up
+-------
+
+EN high starts the bias, whose RDY releases the sequencer through its synchroniser. The first correct code comes
+4.59 us after EN at worst (ss_cold), counted at the worst phase of EN against CLK.
+
+.. image:: wake_ss_cold.png
+
+Power
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 46
+
+   * - Figure
+     - 333 kS/s
+     - 41.7 kS/s
+     - Source
+   * - Analog blocks and phase generator
+     - 275.5 uW
+     - 44.2 uW
+     - extracted, power bench, tt, mid-scale input
+   * - Sequencer
+     - 15.4 uW
+     - about 1.9 uW
+     - OpenROAD estimate at typical from the routed block, flow bench
+   * - Power-down supply current
+     - 12.9 nA
+     -
+     - extracted, powerdown bench, tt
+   * - Reference current from VREFP
+     - 6.09 uA
+     -
+     - extracted, conv_fast bench, tt, mean over the conversions from the second VALID to the sixteenth
+   * - Charge from VREFP a conversion
+     - 18.3 pC
+     -
+     - the same
+
+The sequencer's power at 41.7 kS/s is scaled from the 333 kS/s figure by the clock, since it is nearly all
+switching power. Most of the reference current is the DC current of the threshold ladder between VREFP and VREFN.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise figure is an
+estimate from .noise on the schematic OTA: the OTA and switch noise of one hold phase, referred to the input through the gain of two
+per phase, and the sampled kT/C of the input capacitors. It gives 0.179 LSB rms at worst (ss_hot), against 0.35 LSB. With that noise added to the
+model, a coherent sine gives SNDR 60.1 dB and ENOB 9.69 with the tt parameters of an agree run on commit 6680074 (`make model-sine`, an estimate from the model), a
+figure of merit of about 1.0 pJ per conversion step at 333 kS/s.
+
+Layout
+------
+
+The drawn core is 69,744 um2 (the OTA 15,456 um2 and each array 9,052 um2), DRC clean and LVS matched in
+`signoff/core.toml`. Each array's 16 MIM units sit in common centroid with a ring of dummies, the two arrays are
+mirrored about the OTA, and the OTA's pairs and mirrors are interdigitated or common centroid with dummies. The
+sequencer, placed and routed apart by the OpenROAD flow, is 2,495 um2 of cells in a 7,710 um2 block.
+
+.. image:: layout_core.png

@@ -32,57 +32,91 @@ on the PDK's devices, and the sequencer is synthesisable SystemVerilog that runs
 
 The core (the OTA and both arrays with their switches and drivers) is drawn by `layout/core.py`, passes DRC and LVS
 in `signoff/core.toml`, and every converter bench of `signoff/adc.toml` simulates its extracted netlist (capacitance
-only); the comparators, thresholds, bias and phase generator stay schematics. The corners are tt (1.8 V, 27 C),
-ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). Figures marked CI come from the CI run
-named below the table; the others name their own `signoff sim` run on this machine.
+only); the comparators, thresholds, bias and phase generator stay schematics, and the sequencer runs as RTL in
+Icarus inside ngspice. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and
+ff_cold (1.98 V, -40 C). The table gives every row of the specification from the CI run of commit fd81aca on a
+clean clone (`.ci/run`, 8 cores), which ended SIGNOFF PASS for `signoff/adc.toml` and SIGNOFF PASS
+for `signoff/core.toml`. signoff's own table labels every row of the models configuration "met on the schematic",
+although the core in those benches is the extracted one.
 
-| Row | Limit | Figure | Source |
+| Row | Limit | Worst (corner) | tt | Source |
+|---|---|---|---|---|
+| conv_fast_tt, conv_fast: code error, 16 DC inputs, 333 kS/s | 1 LSB at tt, 2 LSB | 0 LSB | 0 LSB | extracted, conv_fast |
+| conv_slow_tt, conv_slow: code error, 8 DC inputs, 41.7 kS/s | 1 LSB at tt, 2 LSB | 0 LSB | 0 LSB | extracted, conv_slow |
+| residue: residue error at the end of each phase | 0.15% | 0.101% (ff_cold) | 0.066% | extracted, residue |
+| residue_mismatch: the same, 8 fixed-seed samples at tt | 0.15% | 0.107% (sample 8) | 0.067 to 0.107% | extracted, residue |
+| pm_diff: differential loop phase margin, both speeds | 60 deg | 81.3 deg (ss_cold, FAST = 1) | 86.1 deg | extracted core with the bias block, stability, opened at the core's pins in both hold configurations and auto-zero |
+| pm_cm: common-mode loop phase margin, both speeds | 60 deg | 87.8 deg (ff_cold, FAST = 0) | 87.9 deg | the same |
+| startup: reference current 2 us after a supply ramp or enable | 95 to 105% | 100.0% | 100.0% | schematic bias, startup |
+| power_fast, power_slow: supply power at mid-scale | 300 and 75 uW | 275.5 and 44.2 uW | the same | extracted, power, tt |
+| wake: enable to the first correct code, worst EN phase | 5 us | 4.59 us (ss_cold) | 4.38 us | extracted, wake |
+| ramp_conv: code error after a 10 us supply ramp with EN high | 1 LSB | 0 LSB | 0 LSB | extracted, ramp, tt and ss_cold |
+| inl_model: INL over a full ramp | 1 LSB | 0.42 LSB (ss_cold), DNL 0.44 LSB | not run | model, model_ramp, ss_hot (0.17 LSB) and ss_cold |
+| model_agree: model codes against transistor codes | 1 LSB | 0 LSB (every corner) | 0 LSB | model and extracted, agree |
+| sequencer_bench, sequencer_reset | 0 and 0 | 0 failures in 2,098 codes, 0 unknown outputs | | Icarus, sequencer |
+| flow_setup_slow, flow_hold_slow | 0 ns | 2.608 and 0.768 ns | | OpenROAD flow of the sequencer |
+| flow_setup_fast, flow_hold_fast | 0 ns | 4.356 and 0.205 ns | | the same |
+| flow_violations | 0 | 0 | | the same |
+| noise (stretch): input-referred noise | 0.35 LSB | 0.179 LSB (ss_hot) | 0.174 LSB | estimate from .noise, schematic OTA |
+| powerdown (stretch): supply current with EN low | 50 nA | 12.9 nA | 12.9 nA | extracted, powerdown, tt |
+| core_area (stretch): drawn core | none | 69,744 um2 (OTA 15,456, each array 9,052) | | LVS of signoff/core.toml |
+| core_gain: OTA open-loop gain at +/-0.6 V output, in a hold | 71 dB | 82.1 dB (ss_cold) | 85.7 dB | extracted core, signoff/core.toml |
+
+The sequencer's flow adds 15.4 uW at typical (OpenROAD's estimate from the routed block with the port
+activity of eight conversions), so the macro draws about 291 uW at 333 kS/s; the power rows above
+count the transistors only, since the sequencer runs as RTL in the converter benches. The model's coherent sine
+(`make model-sine`, an estimate from the model with the .noise figure added as seeded noise) gives SNDR 60.1 dB and
+ENOB 9.69 with the tt parameters of an agree run on commit 6680074, a figure of merit of about 1.0 pJ per conversion step at 333 kS/s.
+
+Other runs, each named, on this machine:
+
+| Case | Limit | Figure | Source |
 |---|---|---|---|
-| residue: residue error at the end of each phase | 0.15% | 0.076% tt, 0.058% ss_hot, 0.058% ss_cold, 0.132% ff_cold | extracted, residue bench (`signoff sim ... residue`), layout before the stronger TOPB driver; 0.081% tt and 0.056% ss_cold after it |
-| residue_mismatch: the same, 8 fixed-seed samples at tt | 0.15% | 0.067 to 0.101% | extracted, residue bench, 8 samples, layout with the stronger TOPB driver |
-| residue on the schematic, for comparison | 0.15% | 0.044% tt, 0.015% ss_cold (first 8 us) | schematic, residue bench |
-| pm_diff, pm_cm: loop phase margins | 60 deg | 81.3 deg (ss_cold, FAST = 1) and 87.7 deg (ff_cold, FAST = 0) worst | extracted core with the bias block, stability bench opened at the core's pins, both phase configurations and auto-zero, four corners, both speeds (`signoff sim signoff/adc.toml stability`) |
-| core_gain: OTA open-loop gain at +/-0.6 V output, in a hold | 71 dB | 85.7 dB tt, 82.1 dB ss_cold worst (schematic 88.4 and 82.1 dB) | extracted core, `signoff sim signoff/core.toml core_gain`, four corners; schematic with `--schematic`, tt and ss_cold |
-| core_area (stretch): drawn core | none | 69,744 um2 (OTA 15,456, each array 9,052) | LVS of signoff/core.toml |
+| residue on the schematic, for comparison | 0.15% | 0.011% tt, 0.017% ss_cold, 0.017% ff_cold | schematic, `signoff sim signoff/adc.toml residue --schematic --samples 0` |
+| core_gain on the schematic, for comparison | 71 dB | 88.4 dB tt, 82.1 dB ss_cold | `signoff sim signoff/core.toml core_gain --schematic` |
 | over-range (design review rows 6, 7): +/-0.62 V, then mid-scale or just inside a threshold | 1 LSB | 0 LSB, codes clip at 1023 and 0 | schematic, `make overrange`, tt and ss_cold |
 | EN low for 2 us from phase 7 (row 9) | no VALID, 1 LSB | no VALID, 0 LSB | schematic, `make en-break`, tt (phase 7) and ss_cold (phase 5) |
 | nulled OTA offset, 8 mismatch samples, both speeds | 150 uV | 59.2 uV worst (tt, FAST = 0), 38.6 uV at ss_cold | schematic OTA, `make offset-mismatch` |
+| wake at the worst EN phase, 18 EN phases a corner | 5 us | swept worst 4.572 us (ss_cold, schematic), 4.569 us (ss_cold, extracted) | `make wake-sweep`, doc/failures.rst |
 
-The CI run of commit fbd6882 (clean clone, SIGNOFF OPEN for both configurations) gave on the extracted core:
-code error 0 LSB at tt and 1 LSB worst (ff_cold) at both speeds, residue 0.056 to 0.132% and 0.067 to 0.101% over
-the mismatch samples, power 275.8 uW at 333 kS/s and 44.2 uW at 41.7 kS/s, wake 4.58 us worst (ss_cold, worst EN
-phase), the supply-ramp row 0 LSB, start-up 100%, noise 0.16 to 0.18 LSB (estimate) and power-down 12.9 nA; the
-stability bench on the schematic OTA gave 85.7 and 73.6 deg worst. The crossings of the
-ranges, the numerical checks of the residue deck and every design failure with its cause and fix are in
-`doc/failures.rst`, and `doc/design_review.rst` keeps the review's cases with their runs.
+The crossings of the ranges, the numerical checks of the residue deck and every design failure with its cause and
+fix are in `doc/failures.rst`, `doc/design_review.rst` keeps the review's cases with their runs, and
+`doc/datasheet.rst` is the macro's datasheet.
 
 The residue error per phase splits by the decision before it (err_after_dac_pct and err_after_zero_pct). The memory
 from one phase to the next that the first cut had (0.9 mV after a +1 or -1 decision) is gone since the OTA's inputs
 are tied to VCM in every non-overlap gap. The largest remaining error on the extracted core is in phase 1, the hold
-of the input sample, at ff_cold; its cause is not found yet. Each array's constant and slope error (tt, extracted,
-after the stronger TOPB driver): A 0.004% and 0.000%, B 0.010% and -0.007%, against under 0.001% and -0.03% (A),
--0.05% (B) on the schematic. The per-phase errors of the residue deck agree within 0.0014% between gear and trap on
-the extracted core at tt and ss_cold.
+of the input sample. Halving the summing-plate switches took it from 0.132% to 0.101% at ff_cold, and the rest of
+it is still open (doc/failures.rst). Each array's constant and slope error at tt: constant 0.008% and slope 0.017% (A), 0.012% and 0.015% (B) on the extracted
+core, against under 0.001% and +0.006% (A), +0.007% (B) on the schematic.
 
 ![The drawn core: array A, the OTA, array B mirrored](doc/layout_core.png)
 
-The picture is made by `make layout-png` from `build/gds/core.gds`. The plots of the first cut
-(`doc/residue_tt.png`, `doc/codes_tt.png`) name the schematic run that made them and are not yet redrawn from the
-extracted core.
-
-Rows that are not built yet (the real-number model, the sequencer's full bench and reset test, the OpenROAD flow,
-the core's own gain row and the stability bench on the extracted core) are listed in `signoff/pending`.
+The picture is made by `make layout-png` from `build/gds/core.gds`, and the datasheet's plots by
+`scripts/plots.py` and `make inl-plot` from the run folders that they name.
 
 ### Simulation cost
 
-The budget is 120 CPU-minutes of ngspice for a whole `signoff run` on an idle machine, no run over 10. It is not
-met. The decks are cheaper than the first cut's (trap with device bypass, a longer maximum step away from the
-edges, stops just past the last VALID, each cut checked code by code, recorded in `doc/failures.rst`), but the
-extracted core costs about 1.5 times the schematic per timepoint (residue deck at tt: 563 s against 362 s on the same
-loaded machine). In the CI run of commit fbd6882, on 8 cores shared with three other simulation jobs, conv_fast took
-2,460 to 2,640 s of CPU a corner, conv_slow 1,410 to 1,580 s and residue 1,110 to 1,220 s; those runs alone are
-about 200 CPU-minutes on a loaded machine, where load stretches a run 3 to 4 times. The long benches set `minutes`
-(60 to 120) so that a loaded machine does not void them.
+The aim is 160 CPU-minutes of ngspice for a whole `signoff run` on an idle machine, with no run over 10, so that a
+2-core machine finishes CI within 120 minutes. It is not met. The CI run above took 65 minutes of wall time and
+about 424 CPU-minutes in all its child processes, of which ngspice is nearly all, on 8 cores with nothing else
+running. The ngspice runs alone sum to about 418 CPU-minutes (transient time in each run's log, and the CPU that the
+model's commands print). The longest runs are the 16-input conversion of conv_fast (940 to 1,100 s a corner) and
+of agree (1,180 to 1,230 s, with 450 s of block runs beside it), conv_slow
+(500 to 580 s), wake (490 to 710 s) and residue (490 to 600 s), and `minutes` raises their limits so that a loaded
+machine does not void them. Three attempts are recorded in doc/failures.rst (Simulation cost):
+
+1. Solver settings and deck lengths (trap with device bypass, a longer maximum step between edges, each deck
+   stopped just past its last VALID), each checked code by code or figure by figure at tt and ss_cold: taken, about
+   a third less CPU on the first cut.
+2. reltol 2e-4 on top of them: it moved the code of -0.000586 V from 511 to 512 at ss_cold, so it was not taken;
+   reltol 1e-3 and trap with reltol 3e-4 had already moved codes.
+3. A looser truncation test (xtrtol 14) and a 25 ns maximum step in the wake deck: the first loosens the same test
+   as reltol, and the second spread RDY's time by 24 ns, on which the wake figure rests, so neither was taken.
+
+The rest of the cost is the circuit: about 800 transistors, 450 of them in the standard cells of the switch drivers
+and the phase generator, evaluated at every timepoint, and 3,300 extracted capacitors in the core, which make each
+point about 1.5 times dearer than on the schematic.
 
 ## Pins
 
@@ -103,9 +137,9 @@ The project needs `signoff`, the sign-off command installed on the design machin
 d_cosim, Icarus Verilog, Python 3 with numpy, scipy and pytest, KLayout's Python module (the layout is drawn
 with `$PYTHON_EXE`, or `python3` when that is not set), and OpenROAD with the kit's stock flow scripts in
 `$FLOW_HOME` and Yosys for the sequencer's flow. `signoff` judges every row of the
-specification over the corners; only a run whose last line is SIGNOFF PASS is signed off. Rows that are not met
-or not built yet are listed in `signoff/pending`, with their reasons, so the run ends SIGNOFF OPEN until they are
-closed. Install the Python packages with `python3 -m pip install numpy scipy pytest` (and matplotlib for the
+specification over the corners; only a run whose last line is SIGNOFF PASS is signed off. A row that is not met
+or not built is listed in `signoff/pending` with its reason, and the run then ends SIGNOFF OPEN; the list is
+empty now. Install the Python packages with `python3 -m pip install numpy scipy pytest` (and matplotlib for the
 plots).
 
 Convert the 16 fast inputs at typical and print the codes:
@@ -118,7 +152,8 @@ Run the tests (measurement scripts and the sequencer's Icarus testbench):
 
 The whole sign-off, as CI runs it, is `make signoff`. It simulates every converter bench at every corner on the
 extracted core; see the simulation cost above. Runs outside CI are make targets: `make overrange`, `make en-break`,
-`make offset-mismatch`, `make crossings`, `make wake-sweep` and `make layout-png`.
+`make offset-mismatch`, `make crossings`, `make wake-sweep`, `make layout-png`, `make flow`, `make sequencer-bench`,
+`make model-sine` and `make inl-plot`.
 
 ## Layout of the repository
 

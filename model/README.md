@@ -85,8 +85,11 @@ about 1.5 to 2 times against an idle core.
 | fault bias_resistor_long, model_ramp | ss_cold | INL 14.7 LSB (tau 29.6 ns, slew 18.1 V/us, ratio_a -4.6%) | must fail |
 | fault bias_resistor_long, model_ramp | ss_hot | INL 1.7 LSB (tau 28.9 ns, slew 14.6 V/us) | must fail |
 
-`doc/inl_dnl.png` is drawn from the model_ramp run at ss_cold (`signoff sim signoff/adc.toml model_ramp --corner
-ss_cold --out build/signoff/model-ramp`). The parameters that the block runs gave (from the agree runs, whose
+These runs were made before the summing-plate switches were halved. The CI run of commit fd81aca, on the core
+with the smaller switches, gave INL 0.42 LSB and DNL 0.44 LSB at ss_cold, INL 0.17 LSB at ss_hot, 0 LSB in agree
+at all four corners (ff_cold included, since the input hold's error fell), and INL 14.9 LSB (ss_cold) and 2.0 LSB
+(ss_hot) under the planted bias fault. `doc/inl_dnl.png` is drawn from that run's model_ramp at ss_cold
+(`make inl-plot`). The parameters that the block runs gave (from the agree runs, whose
 block runs are the same as model_ramp's):
 
 | Parameter | tt | ss_hot | ss_cold | ff_cold |
@@ -125,9 +128,9 @@ With the tt parameters it gives 60.1 dB, 9.69 bits, 999 fJ and 1,281 fJ. This is
 
 ## Open points
 
-- At ff_cold the model and the transistors differ by 1 LSB on the inputs below -Vref/4, which is the limit. The
-  array fit leaves the input hold (phase 1) about 0.9 mV low at -0.55 V and 0.7 mV low at +0.53 V, and the
-  model has no term of its own for that hold.
+- The model has no term of its own for the input hold (phase 1), whose error on the extracted core the other
+  phases do not share. Before the summing-plate switches were halved, the array fit left it about 0.9 mV low at
+  -0.55 V at ff_cold, and the model and the transistors then differed by 1 LSB on the inputs below -Vref/4.
 - The model has one set of thresholds per comparator, from the comparator bench. In the step runs B's
   comparators do not always decide as those trip points say: at ss_cold B gives 0 for -0.224 V (trip point
   -0.147 V) and for +0.164 V (trip point +0.117 V), and at tt and ss_hot A gives 0 for +0.152 V (trip point

@@ -8,6 +8,8 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import curve_fit, least_squares
 
+from adcmeas import crossings as edges
+
 NAMES = ["vref", "ratio_a", "ratio_b", "dac_a", "dac_b", "offset_a", "offset_b", "memory", "beta", "tau", "slew",
          "dead_time", "th_a_hi", "th_a_lo", "th_b_hi", "th_b_lo", "th_b_zero", "comparator_delay"]
 MAX_LEVELS = 16
@@ -132,17 +134,6 @@ def gain_levels(text):
 
 
 # Comparator trip points
-
-def edges(time, signal, threshold, rising=True):
-    high = signal > threshold
-    moves = ~high[:-1] & high[1:] if rising else high[:-1] & ~high[1:]
-    found = []
-    for index in np.nonzero(moves)[0]:
-        t0, t1 = time[index], time[index + 1]
-        v0, v1 = signal[index], signal[index + 1]
-        found.append(t0 + (threshold - v0) * (t1 - t0) / (v1 - v0))
-    return found
-
 
 def trip_point(time, clock, ramp, latch, vdd, settle):
     """(trip level, delay) of one clocked comparator on a rising ramp.

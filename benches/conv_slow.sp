@@ -12,8 +12,9 @@ vsup vdd 0 {vdd}
 
 .control
 set num_threads=1
-* XSPICE drops trtol to 1 when A devices are present, which only makes the steps smaller
-set xtrtol=7
+* XSPICE drops trtol to 1 when A devices are present. 28 loosens only the truncation test, not the Newton
+* tolerance that holds the charge on floating plates (README, simulation cost)
+set xtrtol=28
 set wr_singlescale
 set wr_vecnames
 save srcp srcn valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0

@@ -6,14 +6,15 @@ vsup vdd 0 {vdd}
 .include $ROOT/benches/harness.inc
 .include $ROOT/circuits/adc_core.sp
 
-* Gear without device bypass, as the residue deck and the harness set it. Trap with bypass, as the fast
-* conversion deck runs, moved one phase's error by 0.6 mV at ss_cold, array A's fitted gain and DAC by 0.05 to
-* 0.07%, and the model's INL from 0.40 to 0.22 LSB.
+* Gear without device bypass, as the residue deck runs. With the hold ends read 2 ns before the early edge, the
+* fitted ratio, DAC and offset of both arrays at ss_cold agree within 0.004% and 4 uV between this deck and the
+* same with the truncation test at 1 (its tightest); trap with bypass moved them by up to 0.009%.
 
 .control
 set num_threads=1
-* XSPICE drops trtol to 1 when A devices are present, which only makes the steps smaller
-set xtrtol=7
+* XSPICE drops trtol to 1 when A devices are present. 28 loosens only the truncation test, not the Newton
+* tolerance that holds the charge on floating plates (README, simulation cost)
+set xtrtol=28
 set wr_singlescale
 set wr_vecnames
 save srcp srcn outp outn valid a_hi a_lo b_hi b_lo xadc.p1 xadc.p1e xadc.p2 xadc.p2e

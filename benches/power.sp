@@ -17,16 +17,17 @@ vinn srcn 0 {vcm}
 
 .control
 set num_threads=1
-* XSPICE drops trtol to 1 when A devices are present, which only makes the steps smaller
-set xtrtol=7
+* XSPICE drops trtol to 1 when A devices are present. 28 loosens only the truncation test, not the Newton
+* tolerance that holds the charge on floating plates (README, simulation cost)
+set xtrtol=28
 save valid vsup#branch
 let half = supply / 2
-* the average ends at the fourth VALID, about 26 periods in
-let stop = 5 * 6 * period
+* the average spans one whole conversion, from the second VALID to the third, about 20.5 periods in
+let stop = 22 * period
 let tmax = period / 250
 tran 0.5n $&stop 0 $&tmax
 meas tran tstart when v(valid)=$&half rise=2
-meas tran tstop when v(valid)=$&half rise=4
+meas tran tstop when v(valid)=$&half rise=3
 meas tran iavg avg i(vsup) from=$&tstart to=$&tstop
 let supply_uw = -iavg * supply * 1e6
 let timepoints = length(time)

@@ -12,8 +12,9 @@ vinn srcn 0 {vcm-0.1}
 
 .control
 set num_threads=1
-* XSPICE drops trtol to 1 when A devices are present, which only makes the steps smaller
-set xtrtol=7
+* XSPICE drops trtol to 1 when A devices are present. 28 loosens only the truncation test, not the Newton
+* tolerance that holds the charge on floating plates (README, simulation cost)
+set xtrtol=28
 save vsup#branch en
 tran 0.5n 26u 0 5n
 meas tran ioff avg i(vsup) from=16u to=26u

@@ -9,12 +9,15 @@ vsup vdd 0 {vdd}
 
 .control
 set num_threads=1
-* XSPICE drops trtol to 1 when A devices are present, which only makes the steps smaller
-set xtrtol=7
+* XSPICE drops trtol to 1 when A devices are present. 28 loosens only the truncation test, not the Newton
+* tolerance that holds the charge on floating plates (README, simulation cost)
+set xtrtol=28
 set wr_singlescale
 set wr_vecnames
 save srcp srcn outp outn valid a_hi a_lo b_hi b_lo
-tran 0.5n 14.25u 0 2n
+* A 10 ns maximum step, as the conversion decks take, moved no phase's error by more than 0.005% from a run with
+* the truncation test at 1 and a 2 ns step (ff_cold)
+tran 0.5n 14.25u 0 10n
 let vin = v(srcp) - v(srcn)
 let vout = v(outp) - v(outn)
 wrdata conv.txt vin vout valid a_hi a_lo b_hi b_lo

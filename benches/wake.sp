@@ -1,8 +1,12 @@
-wake: enable to the first correct code at 333 kS/s after 100 us of power-down, no initial conditions
+wake: enable to the first correct code at 333 kS/s after 10 us of power-down, no initial conditions
+
+* The operating point, taken with EN low, is already the state after a long power-down; the 10 us only let CLK
+* run into the gated clock input first. Against 100 us (with the truncation test at 7), the figure was the same at
+* ss_cold, and RDY and the phase-1 common mode moved by 0.5 ns and 0.3 mV.
 
 * en_delay moves EN against CLK for the phase sweep
 .param en_delay=0
-.param tclk=500n fastpin=1 ten={100u + en_delay} tdis=1
+.param tclk=500n fastpin=1 ten={10u + en_delay} tdis=1
 .csparam supply={vdd}
 .csparam delay={en_delay}
 vsup vdd 0 {vdd}
@@ -19,12 +23,13 @@ vinn srcn 0 {vcm+0.1239258}
 
 .control
 set num_threads=1
-* XSPICE drops trtol to 1 when A devices are present, which only makes the steps smaller
-set xtrtol=7
+* XSPICE drops trtol to 1 when A devices are present. 28 loosens only the truncation test, not the Newton
+* tolerance that holds the charge on floating plates (README, simulation cost)
+set xtrtol=28
 set wr_singlescale
 set wr_vecnames
 save srcp srcn en clk rdy pre valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 outp outn a_hold1
-let enable = 100u + delay
+let enable = 10u + delay
 let stop = enable + 16u
 * RDY's edge must fall in several steps, since the worst-phase figure rests on its timing. With a 25 ns maximum
 * step it rose within one, and the figure moved by 20 ns with the EN phase.

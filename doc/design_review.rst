@@ -40,7 +40,8 @@ design, and its result, with the bench named and whether the figure is from the 
      - risks wake
      - EN low presets the CMFB capacitors and both arrays to VCM; the first conversion starts with three
        auto-zero phases.
-     - wake at every corner after 100 us of power-down, no .ic, printing the output common mode at phase 1
+     - wake at every corner after power-down (operating point with EN low, then 10 us of clocks), no .ic,
+       printing the output common mode at phase 1
      - run: 3.75 to 4.25 us at every corner, common mode 0.902 V at phase 1 (tt)
    * - 4
      - The C1/C2 share of the residue budget was added wrong, and the budget summed to 0.163%.

@@ -351,6 +351,20 @@ Phase 1 error (partly open)
   show, so a layout path from the switching nets to the plates of array A is the next suspect; a capacitor on
   the input pins or dummy switches would be the next fixes to try.
 
+Model
+-----
+
+Hold ends read at a switching instant
+  The block runs' step record gave each hold phase the output at the crossing of the early edge that ends it, when
+  the other array's summing plates open. The output already moves there with the switching that the edge starts,
+  and the fit of each array's ratio, DAC and offset took that movement in: at ss_cold, array A's ratio and DAC
+  errors came out -0.130 and -0.241% with the truncation test at 7, -0.057 and -0.134% at 28, and -0.136 and
+  -0.250% at 1, with the model's INL 0.42, 0.14 and 0.42 LSB. Only one record is simulated each time, so CI never
+  showed the spread. The end is now read 2 ns before the edge, as the residue bench reads its residues; the same
+  four records (truncation test 1, 7 and 28 with gear, 28 with trap) then give array A 0.023 to 0.026% and -0.013
+  to -0.017%, array B 0.071 to 0.080% and 0.023 to 0.030%, the offsets within 7 uV, the fit's worst misfit 0.24 to
+  0.26 mV instead of 0.22 to 0.61 mV, and the model's INL 0.13 to 0.17 LSB at ss_cold.
+
 Simulation cost
 ---------------
 

@@ -188,13 +188,21 @@ def column(table, name):
     return table[name]
 
 
+# The end of a hold is read this long before the early edge falls. Read at the edge's crossing, the output was
+# already moving with the switching that the edge starts, and array A's fitted ratio and DAC errors moved by 0.08
+# and 0.12% between runs that differ only in the simulator's truncation test (ss_cold); 1 to 5 ns before it they
+# agree within 0.01%.
+END_LEAD = 2e-9
+
+
 def hold_phases(table, period, vdd):
     """Every residue phase of every complete conversion, numbered from the VALID pulses as the residue bench does.
 
     A phase's hold begins as its P1 or P2 rises and ends as the early edge of the same phase falls, when the
-    other array's summing plates open. The sample is the previous phase's end value (the input for phase 1), and
-    the output starts from there (from zero after the auto-zero for phase 1). The decision is read from the
-    holding array's latches in the middle of the phase."""
+    other array's summing plates open. Its end value is read END_LEAD before that edge, as the residue bench reads
+    it, since the switching that starts at the edge already moves the output at its crossing. The sample is the
+    previous phase's end value (the input for phase 1), and the output starts from there (from zero after the
+    auto-zero for phase 1). The decision is read from the holding array's latches in the middle of the phase."""
     time = column(table, "time")
     out = column(table, "vout")
     threshold = vdd / 2
@@ -223,7 +231,7 @@ def hold_phases(table, period, vdd):
             lo = np.interp(middle, time, column(table, f"{array}_lo")) > threshold
             if hi and not lo:
                 raise ParamError(f"array {array} latches say above +Vref/4 but below -Vref/4 at {middle:.4g} s")
-            end = float(np.interp(ends[0], time, out))
+            end = float(np.interp(ends[0] - END_LEAD, time, out))
             phases.append(Phase(conversion, number, 1 if hi else (0 if lo else -1), sample, start, end, begins[0],
                                 ends[0]))
             sample = start = end

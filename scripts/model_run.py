@@ -25,8 +25,8 @@ STEP_INPUTS = "tests/cases/model_step_inputs.csv"
 DC_INPUTS = "tests/cases/dc_inputs.csv"
 POINTS_PER_CODE = 16
 
-# simulations run side by side in one command, fewer on a shared machine
-JOBS = int(os.environ.get("MODEL_RUN_JOBS", "3"))
+# simulations run side by side in one command; signoff counts a command bench as one core, so one by default
+JOBS = int(os.environ.get("MODEL_RUN_JOBS", "1"))
 
 # blocks that signoff hands over in $SIGNOFF_NETLIST, so a deck's own copies are left out
 CELLS = ["core", "ota", "cap_array", "comparator", "thresholds", "bias", "clock_phases"]
@@ -44,10 +44,16 @@ class RunError(Exception):
 
 # Decks
 
-def deck_lines(path):
-    """The deck with $ROOT filled in and the project's own includes read in, less those of the listed cells."""
+def deck_lines(path, changes=None):
+    """The deck with $ROOT filled in and the project's own includes read in, less those of the listed cells.
+    changes maps a piece of the deck's own text to what stands in its place; each must occur exactly once."""
     with open(path) as handle:
-        text = re.sub(r"\$ROOT\b|\$\{ROOT\}", ROOT, handle.read())
+        text = handle.read()
+    for old, new in (changes or {}).items():
+        if text.count(old) != 1:
+            raise RunError(f"{path}: '{old}' occurs {text.count(old)} times, not once")
+        text = text.replace(old, new)
+    text = re.sub(r"\$ROOT\b|\$\{ROOT\}", ROOT, text)
     lines = []
     for line in text.split("\n"):
         match = re.match(r"""\s*\.include\s+['"]?([^'"\s]+)""", line, re.I)
@@ -63,8 +69,8 @@ def deck_lines(path):
     return lines
 
 
-def write_deck(source, folder, name, header, netlist):
-    lines = deck_lines(os.path.join(ROOT, source))
+def write_deck(source, folder, name, header, netlist, changes=None):
+    lines = deck_lines(os.path.join(ROOT, source), changes)
     text = [lines[0], f'.include "{header}"', f'.include "{netlist}"'] + lines[1:]
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
@@ -94,6 +100,26 @@ def write_inputs(path, levels):
                                    6 * PERIOD["fast"])[1:]
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
+
+
+def conversion_decks(folder, header, netlist, levels, parts=2):
+    """conv_fast's deck cut into runs of a few inputs each, so that no one run is long. The inputs keep their
+    timing within each run, and each run starts from power-up as conv_fast does."""
+    size = -(-len(levels) // parts)
+    decks = []
+    for part in range(parts):
+        chunk = levels[part * size:(part + 1) * size]
+        if not chunk:
+            continue
+        number = part + 1
+        write_inputs(os.path.join(folder, f"vin_fast_{number}.inc"), chunk)
+        changes = {"$ROOT/build/benches/vin_fast.inc": f"vin_fast_{number}.inc",
+                   "2.75u + 16 * 3u": f"2.75u + {len(chunk)} * 3u",
+                   "rise=16": f"rise={len(chunk)}",
+                   "wrdata conv.txt": f"wrdata conv_{number}.txt"}
+        decks.append((f"conv_{number}.txt",
+                      write_deck("benches/conv_fast.sp", folder, f"conv_fast_{number}", header, netlist, changes)))
+    return decks
 
 
 def read_levels(path, speed=None):
@@ -242,16 +268,20 @@ def command_agree():
     started = time.time()
     levels = read_levels(os.path.join(ROOT, DC_INPUTS), "fast")
     with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
-        conversion = pool.submit(simulate, write_deck("benches/conv_fast.sp", folder, "conv_fast", header, netlist),
-                                 folder)
+        decks = conversion_decks(folder, header, netlist, levels)
+        conversions = {f"conversion {number}": pool.submit(simulate, deck, folder)
+                       for number, (_, deck) in enumerate(decks, 1)}
         runs = block_runs(folder, header, netlist, pool)
         params = extract(folder, runs, vdd, vref, corner)
         model = run_model(folder, params, levels, "fast", "agree")
-        text, cpu = conversion.result()
-    runs["conversion"] = conversion
+        for conversion in conversions.values():
+            conversion.result()
+    runs.update(conversions)
     report_cpu(runs, started)
 
-    results = adcmeas.conversions(adcmeas.read_table(os.path.join(folder, "conv.txt")), PERIOD["fast"], vdd)
+    results = []
+    for data, _ in decks:
+        results += adcmeas.conversions(adcmeas.read_table(os.path.join(folder, data)), PERIOD["fast"], vdd)
     transistor = {}
     for _, level, code in results:
         matched = [index for index, vin in enumerate(levels) if abs(vin - level) < 1e-5]

@@ -127,3 +127,23 @@ def test_code_difference_is_the_largest_either_way(first, second):
 def test_code_lists_of_unequal_length_fail():
     with pytest.raises(model_run.RunError):
         model_run.code_difference([1, 2], [1])
+
+
+def test_conversion_decks_split_the_inputs_and_keep_their_timing(tmp_path):
+    levels = [0.001 * number for number in range(16)]
+    decks = model_run.conversion_decks(str(tmp_path), "header.spice", "netlist.spice", levels)
+    assert [data for data, _ in decks] == ["conv_1.txt", "conv_2.txt"]
+    for number, (data, deck) in enumerate(decks, 1):
+        text = open(deck).read()
+        assert f"let stop = 2.75u + 8 * 3u" in text and f"rise=8" in text and f"wrdata {data}" in text
+        assert f".include vin_fast_{number}.inc" in text and "vin_fast.inc" not in text
+        source = open(tmp_path / f"vin_fast_{number}.inc").read()
+        # the first input of each run is held from time zero, and the next one follows 6 periods later
+        first, second = levels[8 * (number - 1)], levels[8 * (number - 1) + 1]
+        assert f"0 {{vcm{first / 2:+.9f}}}" in source
+        assert f"3.25e-06 {{vcm{first / 2:+.9f}}} 3.27e-06 {{vcm{second / 2:+.9f}}}" in source
+
+
+def test_a_deck_change_that_is_not_found_fails(tmp_path):
+    with pytest.raises(model_run.RunError, match="not once"):
+        model_run.write_deck("benches/conv_fast.sp", str(tmp_path), "conv", "h", "n", {"rise=99": "rise=1"})

@@ -266,6 +266,20 @@ def test_hold_phases_read_samples_decisions_and_ends():
     assert model_params.dead_time(phases, PERIOD) == pytest.approx(12.2e-9, abs=0.6e-9)
 
 
+def test_hold_phase_ends_are_read_before_the_early_edge_moves_the_output():
+    outputs = [[0.1 * number for number in range(1, 10)], [-0.05 * number for number in range(1, 10)]]
+    decisions = [[0] * 9, [0] * 9]
+    table = converter_record(outputs, decisions, (0.4, -0.3))
+    time = table["time"]
+    # a kick of 50 mV that starts 0.5 ns before each early edge falls, as the other array's plates open
+    falls = time[1:][(table["p1e"][:-1] > 0.9) & (table["p1e"][1:] < 0.9)]
+    falls = np.concatenate([falls, time[1:][(table["p2e"][:-1] > 0.9) & (table["p2e"][1:] < 0.9)]])
+    for fall in falls:
+        table["vout"][(time >= fall - 0.5e-9) & (time < fall + 5e-9)] += 0.05
+    phases = model_params.hold_phases(table, PERIOD, 1.8)
+    assert [phase.end for phase in phases] == pytest.approx(outputs[0] + outputs[1])
+
+
 def test_hold_phases_need_two_conversions():
     table = converter_record([[0.0] * 9] * 2, [[0] * 9] * 2, (0.0, 0.0))
     table["valid"][table["time"] > 6e-6] = 0.0

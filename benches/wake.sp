@@ -2,7 +2,7 @@ wake: enable to the first correct code at 333 kS/s after 10 us of power-down, no
 
 * The operating point, taken with EN low, is already the state after a long power-down; the 10 us only let CLK
 * run into the gated clock input first. Against 100 us (with the truncation test at 7), the figure was the same at
-* ss_cold, and RDY and the phase-1 common mode moved by 0.5 ns and 0.3 mV.
+* all four corners, RDY moved by 0.5 to 5.1 ns and the phase-1 common mode by 0.3 to 2.9 mV.
 
 * en_delay moves EN against CLK for the phase sweep
 .param en_delay=0

@@ -95,9 +95,9 @@ resets the sequencer at once, so a conversion that EN interrupts gives no VALID.
 Performance
 -----------
 
-Every row of the specification, from the CI run of commit fd81aca (`.ci/run` on a clean clone). "Extracted"
-means the converter benches with the drawn core extracted and the other blocks as schematics; "model" means the
-real-number model with parameters from block runs on the extracted core at the same corner.
+Every row of the specification, from the CI run of commit fe609a6 (`.ci/run` on a clean clone, held to two cores).
+"Extracted" means the converter benches with the drawn core extracted and the other blocks as schematics; "model"
+means the real-number model with parameters from block runs on the extracted core at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -120,13 +120,13 @@ real-number model with parameters from block runs on the extracted core at the s
      - extracted, conv_slow, four corners
    * - Residue error at the end of each phase
      - 0.15%
-     - 0.101% (ff_cold)
+     - 0.097% (ff_cold)
      - 0.066%
      - extracted, residue, four corners
    * - Residue error, 8 mismatch samples
      - 0.15%
-     - 0.107% (sample 8)
-     - 0.067 to 0.107%
+     - 0.105% (sample 8)
+     - 0.066 to 0.105%
      - extracted, residue, fixed seeds at tt
    * - Differential loop phase margin
      - 60 deg
@@ -165,14 +165,14 @@ real-number model with parameters from block runs on the extracted core at the s
      - extracted, ramp, tt and ss_cold
    * - INL over a full ramp
      - 1 LSB
-     - 0.42 LSB (ss_cold)
+     - 0.22 LSB (ss_hot)
      - not run
-     - model, model_ramp, ss_hot (0.17 LSB) and ss_cold; DNL 0.44 LSB worst
+     - model, model_ramp, ss_hot and ss_cold (0.15 LSB); DNL 0.19 LSB worst
    * - Model codes against transistor codes, 16 DC inputs
      - 1 LSB
-     - 0 LSB (every corner)
+     - 1 LSB (ff_cold)
      - 0 LSB
-     - model and extracted, agree, four corners
+     - model and extracted, agree, four corners; 0 LSB at tt, ss_hot and ss_cold
    * - Sequencer testbench failures
      - 0
      - 0
@@ -220,7 +220,9 @@ Linearity
 The converter's INL and DNL come from the real-number model over a full ramp (16 inputs per code), with its
 parameters from block runs on the extracted core at the same corner. INL is taken against the straight line through
 the first and last code transitions. On the 16 DC inputs at 333 kS/s the model and the transistors give
-exactly the same codes at every corner (agree row, 0 LSB).
+the same codes at tt, ss_hot and ss_cold; at ff_cold the model gives 1023 for the centre of code 1022 (+0.598 V),
+where the transistors give 1022 (agree row, 1 LSB). The model has no term of its own for the hold of the input
+sample, which carries the largest residue error on the extracted core.
 
 .. image:: inl_dnl.png
 
@@ -282,7 +284,8 @@ Noise
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise figure is an
 estimate from .noise on the schematic OTA: the OTA and switch noise of one hold phase, referred to the input through the gain of two
 per phase, and the sampled kT/C of the input capacitors. It gives 0.179 LSB rms at worst (ss_hot), against 0.35 LSB. With that noise added to the
-model, a coherent sine gives SNDR 60.1 dB and ENOB 9.69 with the tt parameters of an agree run on commit 6680074 (`make model-sine`, an estimate from the model), a
+model, a coherent sine gives SNDR 60.2 dB and ENOB 9.70 with the tt parameters of the agree run of the CI run of commit
+fe609a6 (`make model-sine`, an estimate from the model), a
 figure of merit of about 1.0 pJ per conversion step at 333 kS/s.
 
 Layout

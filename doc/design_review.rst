@@ -175,8 +175,10 @@ design, and its result, with the bench named and whether the figure is from the 
      - The whole run costs about 220 CPU-minutes of ngspice at idle on the schematic, against 120 before the
        model's runs, and the extracted core adds about half again a timepoint.
      - risks CI time
-     - Per-deck solver settings and stop times checked code by code; see the simulation cost notes in
-       doc/failures.rst.
+     - Per-deck solver settings and stop times checked code by code, then the truncation test loosened apart
+       from the Newton tolerance and checked phase by phase against its tightest setting, a shorter power-down
+       before wake, and agree's transistor run in two halves; see the simulation cost notes in doc/failures.rst.
+       The aim is not met.
      - the CI run's summed CPU
      - see the README's run record
    * - 21
@@ -187,7 +189,10 @@ design, and its result, with the bench named and whether the figure is from the 
        per-phase error must agree within 0.005%.
      - residue deck, gear against trap
      - run: every per-phase error within 0.0006% between gear and trap at ss_cold (schematic, first 8 us); the
-       residue deck itself is not cut
+       residue deck is since cut (truncation test at 28 times reltol, 10 ns maximum step, gear kept): every
+       per-phase error of the four corners and eight samples within 0.0048% of the deck before it (CI runs of
+       commits fd81aca and fe609a6, extracted), and within 0.005% of a run at the tightest truncation test
+       (ff_cold)
    * - 22
      - The wake bench raised EN at one phase of CLK, and with RDY 0.24 to 0.58 us after EN the worst EN phase
        gives about 4.6 us at ss_cold against the 4.25 us measured.

@@ -626,3 +626,147 @@ Not taken
   worst-phase figure rests on that time, so the deck keeps 10 ns. A shorter power-down in the wake deck was
   not tried, since a long power-down without initial conditions is the case that the bench exists for, and no
   input, corner, sample or conversion of an input was dropped anywhere.
+
+Fourth attempt: the truncation test apart from the Newton tolerance
+  reltol sets two tests: the Newton tolerance, which holds the charge on the floating summing and signal plates,
+  and (times trtol) the local truncation test, which sets the step. With reltol left at 1e-4, only the second was
+  loosened, by xtrtol. A record of every node over the first edges of conv_fast at tt showed which node limited
+  each step after a CLK edge: nearly always a logic node, such as the inverters that read the slow RC nodes of the
+  gap and non-overlap delays, the delay cells of the comparator clock and the latch of the input select. Each
+  setting was first compared with xtrtol=1, XSPICE's own setting and the tightest, on the residue at the end of
+  every phase.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 10 10 8 22
+
+   * - Attempt
+     - Run
+     - Points
+     - Iterations
+     - CPU (s)
+     - Result
+   * - conv_fast as it was: trap, bypass, xtrtol=7
+     - short
+     - 12,551
+     - 74,269
+     - 197
+     - phase ends within 35 uV of xtrtol=1
+   * - xtrtol=1 (reference)
+     - short
+     - 25,330
+     - 130,333
+     - 431
+     -
+   * - gear, xtrtol=7
+     - short
+     - 17,692
+     - 98,238
+     - 284
+     - within 32 uV of xtrtol=1
+   * - xtrtol=14
+     - short, side by side
+     - 9,575
+     - 60,409
+     - 157
+     - 120 uV at the first input sample, then 17 uV
+   * - xtrtol=28
+     - short, side by side
+     - 6,904
+     - 46,538
+     - 108
+     - 100 uV at the first input sample, then 30 uV
+   * - xtrtol=50
+     - short, side by side
+     - 5,214
+     - 37,346
+     - 67
+     - decisions differ, and the residues by 0.6 V, in 16 of 37 phases
+   * - conv_fast, xtrtol=28
+     - ss_cold and ff_cold
+     - 30,891 and 31,907
+     - 213,278 and 252,599
+     - 652 and 741
+     - every code ideal, taken
+   * - conv_fast, xtrtol=50
+     - ss_cold
+     - 23,178
+     -
+     -
+     - 80 LSB, reference current 44 uA: the latches fail
+   * - residue, trap, xtrtol=1 (reference)
+     - ff_cold
+     - 36,290
+     -
+     - 558
+     - 0.10083%
+   * - residue as it was: gear, xtrtol=7, 2 ns
+     - ff_cold
+     - 26,848
+     -
+     - 615
+     - 0.10103%, phases within 0.0019% of the reference
+   * - residue, gear, xtrtol=28
+     - ff_cold
+     - 18,049
+     -
+     - 426
+     - 0.09702%, within 0.0042%
+   * - residue, gear, xtrtol=28, 10 ns
+     - ff_cold
+     - 13,136
+     -
+     - 295
+     - 0.09679%, within 0.0049%, taken
+   * - residue, trap, xtrtol=28
+     - ff_cold
+     - 13,899
+     -
+     - 276
+     - 0.09322%, 0.0147% off in phase 2 of the first conversion
+   * - residue, gear, xtrtol=50
+     - ff_cold
+     - 15,183
+     -
+     - 321
+     - 0.09431%, within 0.0076%
+   * - residue, trap, xtrtol=50
+     - ff_cold and ss_cold
+     -
+     -
+     -
+     - the latches of array A contradict each other
+   * - wake with 10 us of power-down, xtrtol=28
+     - ss_cold
+     - 11,164
+     -
+     - 269
+     - 4.59 us as before, RDY 0.5723 us (0.5728), common mode at phase 1 0.8507 V (0.8510), taken
+   * - wake, xtrtol=50
+     - ss_cold
+     -
+     -
+     -
+     - the last conversion wrong
+
+The short runs are the first 11.75 us of conv_fast at tt (three conversions); the differences are those of the
+differential output at the end of each phase, and "then" gives the largest new difference that a later phase
+added. The whole-deck runs of this attempt ran seven or eight at a time on the 8 cores. At ss_cold the residue
+deck with gear and xtrtol=28 moved no phase by more than 0.0022% from xtrtol=7, and with trap by 0.0033%.
+
+Taken
+  xtrtol=28 in every converter deck and the model's step run; gear for the residue and step decks, trap with
+  bypass for the rest as before. A 10 ns maximum step in the residue and ramp decks. The wake deck now raises EN
+  after 10 us instead of 100 us: the operating point is taken with EN low and is already the state after a long
+  power-down, so the 90 us only ran CLK into the gated clock input; the figure is the same at all four corners, and
+  RDY moved by 0.5 to 5.1 ns. The power deck averages over one conversion (second VALID to third) instead of two and
+  stops after it: 275.5474 against 275.5382 uW and 44.2077 against 44.2082 uW. agree's transistor conversion runs
+  as two decks of eight inputs, each from power-up, so that no run is long, and one at a time, since signoff
+  counts a command bench as one core. The model's step run was kept at xtrtol=7 until its fit no longer read the
+  hold ends at a switching instant (Model, above).
+
+Not taken
+  xtrtol=50 breaks the trap decks: the latches give contradictory or wrong decisions, and a conversion deck read
+  44 uA of reference current. Trap for the residue deck (276 s against 295 s) moved one phase by 0.0147%.
+  The power-down deck was left as it is: its supply current still falls at the end of its window (15.7 nA from
+  14 to 16 us, 11.8 nA from 24 to 26 us, tt), so a shorter window would read higher.

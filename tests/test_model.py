@@ -135,7 +135,7 @@ def test_conversion_decks_split_the_inputs_and_keep_their_timing(tmp_path):
     assert [data for data, _ in decks] == ["conv_1.txt", "conv_2.txt"]
     for number, (data, deck) in enumerate(decks, 1):
         text = open(deck).read()
-        assert f"let stop = 2.75u + 8 * 3u" in text and f"rise=8" in text and f"wrdata {data}" in text
+        assert "let stop = 2.75u + 8 * 3u" in text and "rise=8" in text and f"wrdata {data}" in text
         assert f".include vin_fast_{number}.inc" in text and "vin_fast.inc" not in text
         source = open(tmp_path / f"vin_fast_{number}.inc").read()
         # the first input of each run is held from time zero, and the next one follows 6 periods later

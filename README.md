@@ -34,8 +34,8 @@ The core (the OTA and both arrays with their switches and drivers) is drawn by `
 in `signoff/core.toml`, and every converter bench of `signoff/adc.toml` simulates its extracted netlist (capacitance
 only); the comparators, thresholds, bias and phase generator stay schematics, and the sequencer runs as RTL in
 Icarus inside ngspice. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and
-ff_cold (1.98 V, -40 C). The table gives every row of the specification from the CI run of commit fd81aca on a
-clean clone (`.ci/run`, 8 cores), which ended SIGNOFF PASS for `signoff/adc.toml` and SIGNOFF PASS
+ff_cold (1.98 V, -40 C). The table gives every row of the specification from the CI run of commit fe609a6 on a
+clean clone (`.ci/run` held to two cores), which ended SIGNOFF PASS for `signoff/adc.toml` and SIGNOFF PASS
 for `signoff/core.toml`. signoff's own table labels every row of the models configuration "met on the schematic",
 although the core in those benches is the extracted one.
 
@@ -43,16 +43,16 @@ although the core in those benches is the extracted one.
 |---|---|---|---|---|
 | conv_fast_tt, conv_fast: code error, 16 DC inputs, 333 kS/s | 1 LSB at tt, 2 LSB | 0 LSB | 0 LSB | extracted, conv_fast |
 | conv_slow_tt, conv_slow: code error, 8 DC inputs, 41.7 kS/s | 1 LSB at tt, 2 LSB | 0 LSB | 0 LSB | extracted, conv_slow |
-| residue: residue error at the end of each phase | 0.15% | 0.101% (ff_cold) | 0.066% | extracted, residue |
-| residue_mismatch: the same, 8 fixed-seed samples at tt | 0.15% | 0.107% (sample 8) | 0.067 to 0.107% | extracted, residue |
+| residue: residue error at the end of each phase | 0.15% | 0.097% (ff_cold) | 0.066% | extracted, residue |
+| residue_mismatch: the same, 8 fixed-seed samples at tt | 0.15% | 0.105% (sample 8) | 0.066 to 0.105% | extracted, residue |
 | pm_diff: differential loop phase margin, both speeds | 60 deg | 81.3 deg (ss_cold, FAST = 1) | 86.1 deg | extracted core with the bias block, stability, opened at the core's pins in both hold configurations and auto-zero |
 | pm_cm: common-mode loop phase margin, both speeds | 60 deg | 87.8 deg (ff_cold, FAST = 0) | 87.9 deg | the same |
 | startup: reference current 2 us after a supply ramp or enable | 95 to 105% | 100.0% | 100.0% | schematic bias, startup |
 | power_fast, power_slow: supply power at mid-scale | 300 and 75 uW | 275.5 and 44.2 uW | the same | extracted, power, tt |
 | wake: enable to the first correct code, worst EN phase | 5 us | 4.59 us (ss_cold) | 4.38 us | extracted, wake |
 | ramp_conv: code error after a 10 us supply ramp with EN high | 1 LSB | 0 LSB | 0 LSB | extracted, ramp, tt and ss_cold |
-| inl_model: INL over a full ramp | 1 LSB | 0.42 LSB (ss_cold), DNL 0.44 LSB | not run | model, model_ramp, ss_hot (0.17 LSB) and ss_cold |
-| model_agree: model codes against transistor codes | 1 LSB | 0 LSB (every corner) | 0 LSB | model and extracted, agree |
+| inl_model: INL over a full ramp | 1 LSB | 0.22 LSB (ss_hot), DNL 0.19 LSB | not run | model, model_ramp, ss_hot and ss_cold (0.15 LSB) |
+| model_agree: model codes against transistor codes | 1 LSB | 1 LSB (ff_cold: 1023 against 1022 at +0.598 V), 0 LSB at the others | 0 LSB | model and extracted, agree |
 | sequencer_bench, sequencer_reset | 0 and 0 | 0 failures in 2,098 codes, 0 unknown outputs | | Icarus, sequencer |
 | flow_setup_slow, flow_hold_slow | 0 ns | 2.608 and 0.768 ns | | OpenROAD flow of the sequencer |
 | flow_setup_fast, flow_hold_fast | 0 ns | 4.356 and 0.205 ns | | the same |
@@ -65,8 +65,9 @@ although the core in those benches is the extracted one.
 The sequencer's flow adds 15.4 uW at typical (OpenROAD's estimate from the routed block with the port
 activity of eight conversions), so the macro draws about 291 uW at 333 kS/s; the power rows above
 count the transistors only, since the sequencer runs as RTL in the converter benches. The model's coherent sine
-(`make model-sine`, an estimate from the model with the .noise figure added as seeded noise) gives SNDR 60.1 dB and
-ENOB 9.69 with the tt parameters of an agree run on commit 6680074, a figure of merit of about 1.0 pJ per conversion step at 333 kS/s.
+(`make model-sine`, an estimate from the model with the .noise figure added as seeded noise) gives SNDR 60.2 dB and
+ENOB 9.70 with the tt parameters of the agree run of the CI run of commit fe609a6, a figure of merit of about 1.0 pJ
+per conversion step at 333 kS/s.
 
 Other runs, each named, on this machine:
 
@@ -77,7 +78,7 @@ Other runs, each named, on this machine:
 | over-range (design review rows 6, 7): +/-0.62 V, then mid-scale or just inside a threshold | 1 LSB | 0 LSB, codes clip at 1023 and 0 | schematic, `make overrange`, tt and ss_cold |
 | EN low for 2 us from phase 7 (row 9) | no VALID, 1 LSB | no VALID, 0 LSB | schematic, `make en-break`, tt (phase 7) and ss_cold (phase 5) |
 | nulled OTA offset, 8 mismatch samples, both speeds | 150 uV | 59.2 uV worst (tt, FAST = 0), 38.6 uV at ss_cold | schematic OTA, `make offset-mismatch` |
-| wake at the worst EN phase, 18 EN phases a corner | 5 us | swept worst 4.572 us (ss_cold, schematic), 4.569 us (ss_cold, extracted) | `make wake-sweep`, doc/failures.rst |
+| wake at the worst EN phase, 18 EN phases a corner | 5 us | swept worst 4.572 us (ss_cold, schematic), 4.569 us (ss_cold, extracted) | `make wake-sweep`, doc/failures.rst, run with the wake deck's earlier 100 us of power-down |
 
 The crossings of the ranges, the numerical checks of the residue deck and every design failure with its cause and
 fix are in `doc/failures.rst`, `doc/design_review.rst` keeps the review's cases with their runs, and
@@ -86,8 +87,8 @@ fix are in `doc/failures.rst`, `doc/design_review.rst` keeps the review's cases 
 The residue error per phase splits by the decision before it (err_after_dac_pct and err_after_zero_pct). The memory
 from one phase to the next that the first cut had (0.9 mV after a +1 or -1 decision) is gone since the OTA's inputs
 are tied to VCM in every non-overlap gap. The largest remaining error on the extracted core is in phase 1, the hold
-of the input sample. Halving the summing-plate switches took it from 0.132% to 0.101% at ff_cold, and the rest of
-it is still open (doc/failures.rst). Each array's constant and slope error at tt: constant 0.008% and slope 0.017% (A), 0.012% and 0.015% (B) on the extracted
+of the input sample. Halving the summing-plate switches took it from 0.132% to 0.101% at ff_cold (0.097% with the
+cheaper deck settings of commit fe609a6), and the rest of it is still open (doc/failures.rst). Each array's constant and slope error at tt: constant 0.008% and slope 0.017% (A), 0.012% and 0.015% (B) on the extracted
 core, against under 0.001% and +0.006% (A), +0.007% (B) on the schematic.
 
 ![The drawn core: array A, the OTA, array B mirrored](doc/layout_core.png)
@@ -98,25 +99,52 @@ The picture is made by `make layout-png` from `build/gds/core.gds`, and the data
 ### Simulation cost
 
 The aim is 160 CPU-minutes of ngspice for a whole `signoff run` on an idle machine, with no run over 10, so that a
-2-core machine finishes CI within 120 minutes. It is not met. The CI run above took 65 minutes of wall time and
-about 424 CPU-minutes in all its child processes, of which ngspice is nearly all, on 8 cores with nothing else
-running. The ngspice runs alone sum to about 418 CPU-minutes (transient time in each run's log, and the CPU that the
-model's commands print). The longest runs are the 16-input conversion of conv_fast (940 to 1,100 s a corner) and
-of agree (1,180 to 1,230 s, with 450 s of block runs beside it), conv_slow
-(500 to 580 s), wake (490 to 710 s) and residue (490 to 600 s), and `minutes` raises their limits so that a loaded
-machine does not void them. Three attempts are recorded in doc/failures.rst (Simulation cost):
+2-core machine finishes CI within 120 minutes. It is not met. The CI run above was made on this machine with
+`.ci/run` held to two of its eight cores (`taskset -c 0,1`, so signoff saw two cores and ran two benches at a
+time), with no other simulation running: it took 133 minutes of wall time, of which `signoff run
+signoff/adc.toml` took 131, and about 255 CPU-minutes in all its child processes. The ngspice runs alone sum to
+about 248 CPU-minutes (the analysis time in each run's log, and the CPU that the model's commands print):
+
+| Bench | Runs | CPU (s) | Longest run (s) |
+|---|---|---|---|
+| residue | 4 corners and 8 samples | 4,253 | 413 |
+| agree | 4 corners: gain, comparators, step and two conversion halves | 3,514 | 414 |
+| conv_fast | 4 corners | 2,597 | 683 |
+| conv_slow | 4 corners | 1,337 | 429 |
+| wake | 4 corners | 867 | 240 |
+| model_ramp | 2 corners: gain, comparators, step | 543 | 227 |
+| stability | 4 corners, 2 speeds | 517 | 92 |
+| fault bias_resistor_long (model_ramp again) | 2 corners | 382 | 158 |
+| ramp, power, powerdown | tt and ss_cold, 2 speeds, tt | 784 | 169 |
+| startup (and its fault), noise | | 60 | 4 |
+
+The four conv_fast runs (617 to 683 s) are the only ones over 10 CPU-minutes. The same CPU figures vary by 10 to
+40% from run to run on this machine with what runs beside them: the same decks on all eight cores, eight benches
+at a time and agree's runs three at a time, gave 265 CPU-minutes, with residue at 3,181 s and ramp at 857 s. `minutes` still raises the limits of
+the long benches so that a loaded machine does not void them. Four attempts are recorded in doc/failures.rst
+(Simulation cost):
 
 1. Solver settings and deck lengths (trap with device bypass, a longer maximum step between edges, each deck
    stopped just past its last VALID), each checked code by code or figure by figure at tt and ss_cold: taken, about
    a third less CPU on the first cut.
 2. reltol 2e-4 on top of them: it moved the code of -0.000586 V from 511 to 512 at ss_cold, so it was not taken;
    reltol 1e-3 and trap with reltol 3e-4 had already moved codes.
-3. A looser truncation test (xtrtol 14) and a 25 ns maximum step in the wake deck: the first loosens the same test
-   as reltol, and the second spread RDY's time by 24 ns, on which the wake figure rests, so neither was taken.
+3. A looser truncation test (xtrtol 14) and a 25 ns maximum step in the wake deck: not taken then, the first for
+   loosening the same test as reltol, the second because it spread RDY's time by 24 ns.
+4. The truncation test loosened apart from the Newton tolerance: xtrtol 28 with reltol kept at 1e-4, checked phase
+   by phase against xtrtol 1 (within 0.005% on the residue deck, 0.1 mV at the first input sample of a conversion
+   deck, every code unchanged); a 10 ns maximum step in the residue and ramp decks; 10 us of power-down before the
+   wake deck's EN instead of 100 (the operating point with EN low is already the state after a long power-down; the
+   figure is the same at every corner); the power average over one conversion; agree's transistor conversion in two
+   runs of eight inputs. Taken: the whole run went from about 418 to about 248 CPU-minutes of ngspice, and CI on
+   two cores from an estimated 3.5 hours to 133 minutes. xtrtol 50 broke the trap decks.
 
 The rest of the cost is the circuit: about 800 transistors, 450 of them in the standard cells of the switch drivers
-and the phase generator, evaluated at every timepoint, and 3,300 extracted capacitors in the core, which make each
-point about 1.5 times dearer than on the schematic.
+and the phase generator, evaluated at every timepoint. After each CLK edge, logic nodes (the inverters that read
+the phase generator's RC delays, the comparator clock's delay cells, the input-select latch) hold the step near 40
+ps for about 12 ns, and the 3,300 extracted capacitors make each point about 1.5 times dearer than on the
+schematic. Each of the eight 16-input conversions that the specification asks for (conv_fast and agree at four
+corners) costs 9 to 13 CPU-minutes.
 
 ## Pins
 

@@ -56,9 +56,11 @@ The ramp runs at 333 kS/s only. The block runs at 41.7 kS/s would need eight tim
 the bias scales with the clock the slow speed settles through about as many time constants per phase, so the fast
 speed is the harder case for settling and the one that the agreement row compares.
 
-`agree` runs the same block runs and, beside them, the fast conversion deck (`benches/conv_fast.sp`, the same
-circuit, stimulus and solver settings) on the 16 fast DC inputs, then the model on the same inputs. It prints both
-code lists and `code_diff_lsb`, the largest difference. Any failed simulation, measure or parse exits non-zero.
+`agree` runs the same block runs and the fast conversion deck (`benches/conv_fast.sp`, the same circuit, input
+timing and solver settings) on the 16 fast DC inputs, as two runs of eight inputs that each start from power-up so
+that no run is long, then the model on the same inputs. It prints both code lists and `code_diff_lsb`, the
+largest difference. Its runs go one at a time (MODEL_RUN_JOBS sets more), since signoff counts a command bench as
+one core. Any failed simulation, measure or parse exits non-zero.
 
 `make model-sine MODEL_PARAMS=<run folder>/model.params` converts a coherent sine (4096 samples, 127 cycles,
 -0.1 dBFS) at both speeds, with the input-referred noise of the noise bench added as seeded Gaussian noise
@@ -85,46 +87,50 @@ about 1.5 to 2 times against an idle core.
 | fault bias_resistor_long, model_ramp | ss_cold | INL 14.7 LSB (tau 29.6 ns, slew 18.1 V/us, ratio_a -4.6%) | must fail |
 | fault bias_resistor_long, model_ramp | ss_hot | INL 1.7 LSB (tau 28.9 ns, slew 14.6 V/us) | must fail |
 
-These runs were made before the summing-plate switches were halved. The CI run of commit fd81aca, on the core
-with the smaller switches, gave INL 0.42 LSB and DNL 0.44 LSB at ss_cold, INL 0.17 LSB at ss_hot, 0 LSB in agree
-at all four corners (ff_cold included, since the input hold's error fell), and INL 14.9 LSB (ss_cold) and 2.0 LSB
-(ss_hot) under the planted bias fault. `doc/inl_dnl.png` is drawn from that run's model_ramp at ss_cold
-(`make inl-plot`). The parameters that the block runs gave (from the agree runs, whose
-block runs are the same as model_ramp's):
+These runs were made before the summing-plate switches were halved, and before the array fit read each hold's
+end 2 ns before its early edge. The CI run of commit fe609a6 (`.ci/run` on a clean clone, held to two cores), on
+the current core and with that read, gave INL 0.15 LSB and DNL 0.06 LSB at ss_cold, INL 0.22 LSB and DNL 0.19 LSB
+at ss_hot, agree 0 LSB at tt, ss_hot and ss_cold and 1 LSB at ff_cold (the model gives 1023 for the centre of code
+1022, +0.598 V, where the transistors give 1022), and INL 14.4 LSB (ss_cold) and 1.9 LSB (ss_hot) under the planted
+bias fault. `doc/inl_dnl.png` is drawn from that run's model_ramp at ss_hot (`make inl-plot`). The parameters that
+the block runs gave (from the agree runs, whose block runs are the same as model_ramp's):
 
 | Parameter | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | aol at 0 V and at +/-0.6 V (dB) | 90.0, 89.4 | 87.2, 84.5 | 84.1, 83.1 | 90.6, 90.2 |
-| tau (ns) | 9.3 | 13.2 | 13.9 | 6.9 |
-| slew (V/us) | 23.7 | 29.9 | 27.3 | 27.5 |
-| dead_time (ns) | 7.8 | 11.1 | 12.7 | 5.7 |
-| ratio_a / 2 - 1 (%) | +0.059 | +0.031 | -0.154 | +0.098 |
-| dac_a - 1 (%) | +0.083 | +0.028 | -0.274 | +0.101 |
-| offset_a (mV) | +0.031 | -0.138 | -0.093 | +0.095 |
-| ratio_b / 2 - 1 (%) | +0.076 | +0.059 | +0.123 | +0.016 |
-| dac_b - 1 (%) | +0.046 | -0.002 | +0.004 | +0.016 |
-| offset_b (mV) | +0.014 | +0.043 | +0.039 | +0.075 |
+| tau (ns) | 9.1 | 13.9 | 15.8 | 6.7 |
+| slew (V/us) | 24.1 | 33.4 | 29.6 | 27.7 |
+| dead_time (ns) | 7.8 | 11.0 | 12.7 | 5.7 |
+| ratio_a / 2 - 1 (%) | +0.081 | +0.075 | +0.026 | +0.084 |
+| dac_a - 1 (%) | +0.080 | +0.065 | -0.013 | +0.071 |
+| offset_a (mV) | +0.074 | +0.065 | +0.091 | +0.132 |
+| ratio_b / 2 - 1 (%) | +0.046 | +0.024 | +0.077 | +0.030 |
+| dac_b - 1 (%) | +0.019 | -0.000 | +0.029 | +0.011 |
+| offset_b (mV) | +0.112 | +0.128 | +0.084 | +0.163 |
 | th_a_hi, th_a_lo (mV) | 142, -144 | 144, -144 | 142, -142 | 142, -142 |
 | th_b_hi, th_b_lo, th_b_zero (mV) | 117, -149, -1 | 121, -149, -1 | 117, -147, -1 | 117, -147, -1 |
 | comparator_delay (ns) | 0.46 | 0.69 | 0.97 | 0.31 |
-| largest misfit of the array fit (mV) | 0.50 | 0.78 | 0.68 | 0.94 |
+| largest misfit of the array fit (mV) | 0.35 | 0.32 | 0.26 | 0.61 |
 
 The comparator trip points are read at 2 mV steps, so they are good to about 1 mV.
 
-| Run | CPU (s) |
+| Run | CPU (s), CI run of fe609a6 |
 |---|---|
-| gain, three levels | 9 to 29 |
-| comparators | 18 to 29 |
-| step, two conversions, 8.5 us, gear | 254 to 407 (15,400 timepoints at ss_cold) |
-| fast conversion deck inside agree | 1,211 at tt, 1,003 at ss_hot, 1,094 at ss_cold, 1,135 at ff_cold |
+| gain, three levels | 7 to 20 |
+| comparators | 18 to 20 |
+| step, two conversions, 8.5 us, gear | 144 to 209 |
+| fast conversion deck inside agree, two runs of eight inputs | 270 to 414 each, 550 to 776 a corner |
 
-The block runs of one corner take about 6.5 CPU-minutes at this load, so about 3.5 at idle, which is more than the
-2 minutes aimed at. The step run is most of it. Trap with device bypass cut it by 40% but moved the fit (see its
-deck), and a 10 ns maximum step moved a residue by 0.5 mV, so neither is taken.
+The step run is most of the block runs' cost. It reads each hold's end 2 ns before the early edge that ends it
+(doc/failures.rst, Model): read at the edge's crossing, array A's fitted ratio and DAC errors had moved by up to
+0.12% with the simulator's truncation test, which a CI run, making one record, never shows. With the read moved,
+the truncation test at 28 times reltol, about 40% less CPU than at 7, changes the fit by under 0.004%, and is
+taken. Trap with bypass would save more but moved the fit by up to 0.009%, and a 10 ns maximum step moved a
+residue by 0.5 mV, so neither is taken.
 
-`make model-sine` with the parameters of the ss_cold model_ramp run gives SNDR 59.8 dB, ENOB 9.64 bits and a
-figure of merit of 1,037 fJ per conversion step at 333 kS/s (275.8 uW) and 1,330 fJ at 41.7 kS/s (44.2 uW).
-With the tt parameters it gives 60.1 dB, 9.69 bits, 999 fJ and 1,281 fJ. This is an estimate from the model, with noise from the .noise figure and no jitter.
+`make model-sine` with the parameters of the ss_cold model_ramp run of the CI run of fe609a6 gives SNDR 60.4 dB,
+ENOB 9.74 bits and a figure of merit of 967 fJ per conversion step at 333 kS/s (275.8 uW) and 1,239 fJ at 41.7
+kS/s (44.2 uW). With the tt parameters of its agree run it gives 60.2 dB, 9.70 bits, 993 fJ and 1,273 fJ. This is an estimate from the model, with noise from the .noise figure and no jitter.
 
 ## Open points
 

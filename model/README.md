@@ -136,7 +136,9 @@ kS/s (44.2 uW). With the tt parameters of its agree run it gives 60.2 dB, 9.70 b
 
 - The model has no term of its own for the input hold (phase 1), whose error on the extracted core the other
   phases do not share. Before the summing-plate switches were halved, the array fit left it about 0.9 mV low at
-  -0.55 V at ff_cold, and the model and the transistors then differed by 1 LSB on the inputs below -Vref/4.
+  -0.55 V at ff_cold, and the model and the transistors then differed by 1 LSB on the inputs below -Vref/4. In
+  the CI run of commit fe609a6 they differ by 1 LSB at ff_cold on the centre of code 1022 (+0.598 V), where the
+  model gives 1023; the array fit's largest misfit is 0.61 mV there, against 0.26 to 0.35 mV at the other corners.
 - The model has one set of thresholds per comparator, from the comparator bench. In the step runs B's
   comparators do not always decide as those trip points say: at ss_cold B gives 0 for -0.224 V (trip point
   -0.147 V) and for +0.164 V (trip point +0.117 V), and at tt and ss_hot A gives 0 for +0.152 V (trip point

@@ -356,14 +356,15 @@ Model
 
 Hold ends read at a switching instant
   The block runs' step record gave each hold phase the output at the crossing of the early edge that ends it, when
-  the other array's summing plates open. The output already moves there with the switching that the edge starts,
-  and the fit of each array's ratio, DAC and offset took that movement in: at ss_cold, array A's ratio and DAC
-  errors came out -0.130 and -0.241% with the truncation test at 7, -0.057 and -0.134% at 28, and -0.136 and
-  -0.250% at 1, with the model's INL 0.42, 0.14 and 0.42 LSB. Only one record is simulated each time, so CI never
-  showed the spread. The end is now read 2 ns before the edge, as the residue bench reads its residues; the same
-  four records (truncation test 1, 7 and 28 with gear, 28 with trap) then give array A 0.023 to 0.026% and -0.013
-  to -0.017%, array B 0.071 to 0.080% and 0.023 to 0.030%, the offsets within 7 uV, the fit's worst misfit 0.24 to
-  0.26 mV instead of 0.22 to 0.61 mV, and the model's INL 0.13 to 0.17 LSB at ss_cold.
+  the other array's summing plates open. The output already moves there with the switching that the edge starts, and
+  the fit of each array's ratio, DAC and offset took that movement in. Four step runs of model_ramp on the extracted
+  core at ss_cold, which differ only in the simulator's truncation test (gear at 1, 7 and 28, and trap at 28), gave
+  array A's ratio and DAC errors -0.136 and -0.250% at 1, -0.130 and -0.241% at 7 and -0.057 and -0.134% at 28
+  (gear), with the model's INL 0.42, 0.42 and 0.14 LSB. Only one record is simulated each time, so CI never showed
+  the spread. The end is now read 2 ns before the edge, as the residue bench reads its residues; the same four
+  records then give array A 0.023 to 0.026% and -0.013 to -0.017%, array B 0.071 to 0.080% and 0.023 to 0.030%, the
+  offsets within 7 uV, the fit's worst misfit 0.24 to 0.26 mV instead of 0.22 to 0.61 mV, and the model's INL 0.13
+  to 0.17 LSB.
 
 Simulation cost
 ---------------
@@ -634,7 +635,7 @@ Fourth attempt: the truncation test apart from the Newton tolerance
   each step after a CLK edge: nearly always a logic node, such as the inverters that read the slow RC nodes of the
   gap and non-overlap delays, the delay cells of the comparator clock and the latch of the input select. Each
   setting was first compared with xtrtol=1, XSPICE's own setting and the tightest, on the residue at the end of
-  every phase.
+  every phase. Every run of this attempt simulates the extracted core, as signoff's benches do.
 
 .. list-table::
    :header-rows: 1
@@ -756,7 +757,8 @@ deck with gear and xtrtol=28 moved no phase by more than 0.0022% from xtrtol=7, 
 
 Taken
   xtrtol=28 in every converter deck and the model's step run; gear for the residue and step decks, trap with
-  bypass for the rest as before. A 10 ns maximum step in the residue and ramp decks. The wake deck now raises EN
+  bypass for the rest as before. A 10 ns maximum step in the residue and ramp decks (the ramp deck still gives four codes of 700 at
+  tt and ss_cold, in the CI runs of commits fd81aca and fe609a6). The wake deck now raises EN
   after 10 us instead of 100 us: the operating point is taken with EN low and is already the state after a long
   power-down, so the 90 us only ran CLK into the gated clock input; the figure is the same at all four corners, and
   RDY moved by 0.5 to 5.1 ns. The power deck averages over one conversion (second VALID to third) instead of two and

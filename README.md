@@ -132,7 +132,7 @@ the long benches so that a loaded machine does not void them. Four attempts are 
 3. A looser truncation test (xtrtol 14) and a 25 ns maximum step in the wake deck: not taken then, the first for
    loosening the same test as reltol, the second because it spread RDY's time by 24 ns.
 4. The truncation test loosened apart from the Newton tolerance: xtrtol 28 with reltol kept at 1e-4, checked phase
-   by phase against xtrtol 1 (within 0.005% on the residue deck, 0.1 mV at the first input sample of a conversion
+   by phase against xtrtol 1 on the extracted core (within 0.005% on the residue deck, 0.1 mV at the first input sample of a conversion
    deck, every code unchanged); a 10 ns maximum step in the residue and ramp decks; 10 us of power-down before the
    wake deck's EN instead of 100 (the operating point with EN low is already the state after a long power-down; the
    figure is the same at every corner); the power average over one conversion; agree's transistor conversion in two

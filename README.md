@@ -120,7 +120,9 @@ about 248 CPU-minutes (the analysis time in each run's log, and the CPU that the
 
 The four conv_fast runs (617 to 683 s) are the only ones over 10 CPU-minutes. The same CPU figures vary by 10 to
 40% from run to run on this machine with what runs beside them: the same decks on all eight cores, eight benches
-at a time and agree's runs three at a time, gave 265 CPU-minutes, with residue at 3,181 s and ramp at 857 s. `minutes` still raises the limits of
+at a time and agree's runs three at a time, gave 265 CPU-minutes, with residue at 3,181 s and ramp at 857 s, and the CI run of commit f64d092 on all eight
+cores, agree's runs one at a time, gave 203 CPU-minutes of ngspice and took 35 minutes of wall time, every figure
+as above. `minutes` still raises the limits of
 the long benches so that a loaded machine does not void them. Four attempts are recorded in doc/failures.rst
 (Simulation cost):
 

@@ -18,12 +18,13 @@ set num_threads=1
 set xtrtol=28
 set wr_singlescale
 set wr_vecnames
-save vrp#branch vrn#branch srcp srcn valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
+save vrp#branch vrn#branch srcp srcn valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 outp outn a_hi a_lo b_hi b_lo
 * the last VALID comes at 49.25 us, or a period later at a corner whose bias is slower
 let stop = 2.75u + 16 * 3u
 tran 0.5n $&stop 0 10n
 let vin = v(srcp) - v(srcn)
-wrdata conv.txt vin valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
+let vout = v(outp) - v(outn)
+wrdata conv.txt vin valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 vout a_hi a_lo b_hi b_lo
 
 * reference currents over the conversions from the second VALID to the sixteenth
 let half = supply / 2

@@ -20,10 +20,11 @@ set num_threads=1
 set xtrtol=28
 set wr_singlescale
 set wr_vecnames
-save srcp srcn valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
+save srcp srcn valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 outp outn a_hi a_lo b_hi b_lo
 tran 0.5n 22u 0 10n
 let vin = v(srcp) - v(srcn)
-wrdata conv.txt vin valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
+let vout = v(outp) - v(outn)
+wrdata conv.txt vin valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 vout a_hi a_lo b_hi b_lo
 let timepoints = length(time)
 print timepoints
 rusage totiter accept rejected trantime

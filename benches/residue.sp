@@ -7,6 +7,10 @@ vsup vdd 0 {vdd}
 .include $ROOT/circuits/core.sp
 .include $ROOT/circuits/adc_core.sp
 
+* Gear with device bypass: every phase within 0.0011% of gear without it at tt and ss_cold, where trap with bypass
+* moved phase 3 by 0.008%
+.option bypass=1
+
 .control
 set num_threads=1
 * XSPICE drops trtol to 1 when A devices are present. 28 loosens only the truncation test, not the Newton

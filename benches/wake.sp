@@ -28,7 +28,7 @@ set num_threads=1
 set xtrtol=28
 set wr_singlescale
 set wr_vecnames
-save srcp srcn en clk rdy pre valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 outp outn a_hold1
+save srcp srcn en clk rdy pre valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 outp outn a_hold1 a_hi a_lo b_hi b_lo
 let enable = 10u + delay
 let stop = enable + 16u
 * RDY's edge must fall in several steps, since the worst-phase figure rests on its timing. With a 25 ns maximum
@@ -40,7 +40,8 @@ let tcm = tphase1 + 125n
 let vocm = (v(outp) + v(outn)) / 2
 meas tran cm_phase1_v find vocm at=$&tcm
 let vin = v(srcp) - v(srcn)
-wrdata conv.txt vin en clk rdy pre valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
+let vout = v(outp) - v(outn)
+wrdata conv.txt vin en clk rdy pre valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 vout a_hi a_lo b_hi b_lo
 let timepoints = length(time)
 print cm_phase1_v timepoints
 rusage totiter accept rejected trantime

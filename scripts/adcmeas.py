@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""Code, wake-up and residue figures from the waveforms that the converter benches write."""
+"""Code, transfer, wake-up and residue figures from the waveforms that the converter benches write."""
 
 import argparse
 import csv
 import math
 import os
 import sys
+from collections import namedtuple
 
 import numpy as np
 
@@ -144,6 +145,13 @@ def enable_time(table, vdd):
     return edges[-1]
 
 
+def corner_tolerance(corner):
+    """Code error that a conversion may have at the corner: 1 LSB at typical, 2 LSB elsewhere."""
+    if not corner:
+        raise MeasureError("SIGNOFF_CORNER is not set")
+    return 1 if corner == "tt" else 2
+
+
 def wake_time(results, enable, period, vref=VREF, tolerance=2):
     """From EN rising to the end of the first conversion after which every code lies within tolerance.
 
@@ -163,20 +171,25 @@ def wake_time(results, enable, period, vref=VREF, tolerance=2):
     return good_from + 5 * period - enable
 
 
+def enable_gap(table, vdd):
+    """The last falling edge of EN and the rising edge that follows it."""
+    time = column(table, "time")
+    en = column(table, "en")
+    falls = falling_edges(time, en, vdd / 2)
+    if not falls:
+        raise MeasureError("EN never falls")
+    rises = [edge for edge in rising_edges(time, en, vdd / 2) if edge > falls[-1]]
+    if not rises:
+        raise MeasureError("EN does not rise again after it falls")
+    return falls[-1], rises[0]
+
+
 def enable_break(table, period, vdd, vref=VREF):
     """EN falls inside a conversion and rises again: (phase in which EN fell, VALID pulses of conversions that EN
     broke, code error of the first conversion sampled after EN rose)."""
+    fall, rise = enable_gap(table, vdd)
     time = column(table, "time")
-    en = column(table, "en")
     threshold = vdd / 2
-    falls = rising_edges(time, -en, -threshold)
-    if not falls:
-        raise MeasureError("EN never falls")
-    fall = falls[-1]
-    rises = [edge for edge in rising_edges(time, en, threshold) if edge > fall]
-    if not rises:
-        raise MeasureError("EN does not rise again after it falls")
-    rise = rises[0]
     edges = rising_edges(time, column(table, "valid"), threshold)
     before = [edge for edge in edges if edge < fall]
     if not before:
@@ -226,7 +239,8 @@ def worst_phase_wake(wake, ready, taken, period, step=0.0):
 
 
 def residue_phases(table, period, vdd, vref=VREF):
-    """One record per residue phase: (conversion, phase, previous decision, decision, previous residue, error).
+    """One record per residue phase: (conversion, phase, previous decision, decision, previous residue, error,
+    residue, input sample time).
 
     Each residue is read 2 ns before the CLK edge that ends its phase, and the decision from the latches of the array
     that holds it, in the middle of the phase. Phase 1 follows the input sample, whose DAC level is VCM, so its
@@ -257,13 +271,86 @@ def residue_phases(table, period, vdd, vref=VREF):
                 raise MeasureError(f"array {array} latches say above +Vref/4 but below -Vref/4 at {middle:.4g} s")
             decision = 1 if hi else (0 if lo else -1)
             error = residue - (2 * previous - decision * vref)
-            records.append((conversion, phase, last, decision, previous, error))
+            records.append((conversion, phase, last, decision, previous, error, residue, end0))
             previous = residue
             last = decision
         conversion += 1
     if not records:
         raise MeasureError("no complete conversion in the record")
     return records
+
+
+Transfer = namedtuple("Transfer", "sample vin code estimate decisions r9 b")
+
+
+def transfer_estimates(table, period, vdd, vref=VREF):
+    """One Transfer per conversion: the input that the loop's decisions and its last residue stand for.
+
+    r0 = Vref (d1/2 + ... + d9/512) + r9/512, with d_k and r9 as residue_phases reads them. The final bit b is B's
+    upper latch, which decides on r9 at zero threshold on the edge that ends phase 9 and holds until the sequencer
+    takes it half a period later; it is read in between. The code that d_k and b give must be the sequencer's own."""
+    time = column(table, "time")
+    b_hi = column(table, "b_hi")
+    threshold = vdd / 2
+    phases = {}
+    for record in residue_phases(table, period, vdd, vref):
+        phases.setdefault(record[7], []).append(record)
+
+    estimates = []
+    for sample, level, code in conversions(table, period, vdd):
+        matched = [key for key in phases if abs(key - sample) < period / 4]
+        if not matched:
+            raise MeasureError(f"conversion sampled at {sample * 1e6:.3f} us has no residue phases in the record")
+        records = phases[matched[0]]
+        decisions = tuple(record[3] for record in records)
+        r9 = records[-1][6]
+        b = 1 if value_at(time, b_hi, sample + 4.75 * period) > threshold else 0
+        expected = 511 + sum(d << (9 - k) for k, d in enumerate(decisions, start=1)) + b
+        expected = min(max(expected, 0), (1 << BITS) - 1)
+        if expected != code:
+            raise MeasureError(f"conversion sampled at {sample * 1e6:.3f} us: CODE is {code} but the latches give "
+                               f"{expected} (d = {list(decisions)}, b = {b})")
+        estimate = vref * sum(d / (1 << k) for k, d in enumerate(decisions, start=1)) + r9 / 512
+        estimates.append(Transfer(sample, level, code, estimate, decisions, r9, b))
+    if not estimates:
+        raise MeasureError("no conversion was completed")
+    return estimates
+
+
+def transfer_error(records, cases, vref=VREF):
+    """Largest abs(estimate - input) in LSB over the conversions of inputs within full scale.
+
+    Every input of the list must be converted, as for the code error."""
+    code_error([(record.sample, record.vin, record.code) for record in records], cases, vref)
+    lsb = 2 * vref / (1 << BITS)
+    inside = [record for record in records if abs(record.vin) <= vref]
+    if not inside:
+        raise MeasureError("no converted input lies within full scale")
+    return max(abs(record.estimate - record.vin) for record in inside) / lsb
+
+
+def read_levels(path):
+    if not os.path.isfile(path):
+        raise MeasureError(f"no input list {path}")
+    with open(path) as handle:
+        rows = list(csv.DictReader(handle))
+    try:
+        levels = [float(row["vin_v"]) for row in rows]
+    except (KeyError, TypeError, ValueError):
+        raise MeasureError(f"{path}: every row needs a number in column vin_v")
+    if not levels:
+        raise MeasureError(f"{path}: no inputs")
+    return levels
+
+
+def check_residue_inputs(records, levels):
+    """Every input of the list must be converted once, in the order of the list."""
+    converted = [record[4] for record in records if record[1] == 1]
+    if len(converted) != len(levels):
+        raise MeasureError(f"{len(converted)} conversions in the record for {len(levels)} inputs in the list")
+    for number, (level, expected) in enumerate(zip(converted, levels), start=1):
+        if abs(level - expected) > 1e-5:
+            raise MeasureError(f"conversion {number} has input {level:+.6f} V, the list {expected:+.6f} V")
 
 
 def residue_errors(table, period, vdd, vref=VREF):
@@ -291,16 +378,34 @@ def memory_errors(records, vref=VREF):
     return max(after_dac) / (2 * vref), max(after_zero) / (2 * vref)
 
 
+def first_after(estimates, when):
+    after = [record for record in estimates if record.sample > when]
+    if not after:
+        raise MeasureError("no conversion was completed after EN rose")
+    return after[0]
+
+
+def print_transfer(estimates, vref):
+    lsb = 2 * vref / (1 << BITS)
+    for record in estimates:
+        print(f"# t={record.sample * 1e6:9.3f} us vin={record.vin:+.6f} V code={record.code:4d} "
+              f"ideal={ideal_code(record.vin, vref):4d} estimate={record.estimate:+.6f} V "
+              f"transfer={(record.estimate - record.vin) / lsb:+.3f} LSB")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=["conv", "wake", "residue", "break"])
     parser.add_argument("--data", default=None, help="wrdata file (default: $SIGNOFF_DIR/conv.txt)")
     parser.add_argument("--speed", choices=["fast", "slow"], default="fast")
-    parser.add_argument("--cases", default="tests/cases/dc_inputs.csv")
+    parser.add_argument("--cases", default=None,
+                        help="input list (default: tests/cases/residue_inputs.csv for residue, "
+                             "tests/cases/dc_inputs.csv otherwise)")
     args = parser.parse_args(argv)
 
     folder = os.environ.get("SIGNOFF_DIR", ".")
     data = args.data or os.path.join(folder, "conv.txt")
+    cases = args.cases or ("tests/cases/residue_inputs.csv" if args.mode == "residue" else "tests/cases/dc_inputs.csv")
     period = 500e-9 if args.speed == "fast" else 4e-6
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
@@ -308,38 +413,52 @@ def main(argv=None):
     except (KeyError, ValueError):
         print("adcmeas: SIGNOFF_VDD, SIGNOFF_VREFP and SIGNOFF_VREFN must be set", file=sys.stderr)
         return 2
+    lsb = 2 * vref / (1 << BITS)
     try:
         table = read_table(data)
         if args.mode == "conv":
-            results = conversions(table, period, vdd)
-            for sample, level, code in results:
-                print(f"# t={sample * 1e6:9.3f} us vin={level:+.6f} V code={code:4d} ideal={ideal_code(level, vref):4d}")
+            estimates = transfer_estimates(table, period, vdd, vref)
+            print_transfer(estimates, vref)
+            for record in estimates:
+                if abs(record.vin) > vref:
+                    print(f"# vin={record.vin:+.6f} V is beyond full scale and left out of transfer_err_lsb")
+            results = [(record.sample, record.vin, record.code) for record in estimates]
+            inputs = read_cases(cases, args.speed)
             print(f"conversions = {len(results)}")
-            print(f"code_err_lsb = {code_error(results, read_cases(args.cases, args.speed), vref)}")
+            print(f"code_err_lsb = {code_error(results, inputs, vref)}")
+            print(f"transfer_err_lsb = {transfer_error(estimates, inputs, vref):.3f}")
         elif args.mode == "wake":
-            results = conversions(table, period, vdd)
-            for sample, level, code in results:
-                print(f"# t={sample * 1e6:9.3f} us vin={level:+.6f} V code={code:4d} ideal={ideal_code(level, vref):4d}")
+            tolerance = corner_tolerance(os.environ.get("SIGNOFF_CORNER"))
+            estimates = transfer_estimates(table, period, vdd, vref)
+            print_transfer(estimates, vref)
+            results = [(record.sample, record.vin, record.code) for record in estimates]
             enable = enable_time(table, vdd)
-            wake = wake_time(results, enable, period, vref)
+            wake = wake_time(results, enable, period, vref, tolerance)
+            first = first_after(estimates, enable)
             ready, taken, step = release_alignment(table, enable, period, vdd)
+            print(f"code_tolerance_lsb = {tolerance}")
             print(f"rdy_us = {(ready - enable) * 1e6:.4f}")
             print(f"rdy_step_us = {step * 1e6:.4f}")
             print(f"sync_wait_us = {(taken - ready) * 1e6:.4f}")
             print(f"wake_measured_us = {wake * 1e6:.4f}")
+            print(f"first_transfer_err_lsb = {abs(first.estimate - first.vin) / lsb:.3f}")
             # worst EN phase, rounded up to 10 ns
             worst = worst_phase_wake(wake, ready, taken, period, step)
             print(f"wake_us = {math.ceil(worst * 1e8 - 1e-6) / 100:.2f}")
         elif args.mode == "break":
-            for sample, level, code in conversions(table, period, vdd):
-                print(f"# t={sample * 1e6:9.3f} us vin={level:+.6f} V code={code:4d} ideal={ideal_code(level, vref):4d}")
+            # A VALID from a broken conversion fails the latch check, so the code figures are printed first.
             phase, broken, error = enable_break(table, period, vdd, vref)
             print(f"en_fall_phase = {phase}")
             print(f"broken_valid = {broken}")
             print(f"first_code_err_lsb = {error}")
+            estimates = transfer_estimates(table, period, vdd, vref)
+            print_transfer(estimates, vref)
+            first = first_after(estimates, enable_gap(table, vdd)[1])
+            print(f"first_transfer_err_lsb = {abs(first.estimate - first.vin) / lsb:.3f}")
         else:
             records = residue_phases(table, period, vdd, vref)
-            for conversion, phase, last, decision, previous, error in records:
+            check_residue_inputs(records, read_levels(cases))
+            for conversion, phase, last, decision, previous, error, _, _ in records:
                 print(f"# conversion {conversion} phase {phase} after {last:+d} d={decision:+d} "
                       f"in={previous:+.5f} V err={error / (2 * vref) * 100:+.5f} %")
             worst, fits = residue_errors(table, period, vdd, vref)

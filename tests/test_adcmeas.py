@@ -11,21 +11,25 @@ import adcmeas  # noqa: E402
 PERIOD = 500e-9
 VDD = 1.8
 VREF = 0.6
+LSB = 2 * VREF / 1024
 
 
-def decisions(vin, gain=2.0):
+def decisions(vin, gain=2.0, hold_error=0.0):
     residue, out, levels = vin, [], []
-    for _ in range(9):
+    for phase in range(1, 10):
         d = 1 if residue > VREF / 4 else (-1 if residue < -VREF / 4 else 0)
-        residue = gain * residue - d * VREF
+        residue = gain * (1 + (hold_error if phase == 1 else 0)) * residue - d * VREF
         out.append(residue)
         levels.append(d)
     code = 511 + sum(d << (8 - k) for k, d in enumerate(levels)) + (1 if residue >= 0 else 0)
     return min(max(code, 0), 1023), levels, out
 
 
-def waveform(inputs, codes=None, gain=2.0, start=1e-6, step=0.5e-9):
-    """An ideal record: conversion j starts (phase 10) at start + 6 j T; VALID and CODE follow 6.5 T later."""
+def waveform(inputs, codes=None, gain=2.0, start=1e-6, step=0.5e-9, hold_error=0.0, offsets=None):
+    """An ideal record: conversion j starts (phase 10) at start + 6 j T; VALID and CODE follow 6.5 T later.
+
+    hold_error is a relative gain error of phase 1 alone, which turns the estimate into (1 + hold_error) vin, and
+    offsets[j] is added to the input that conversion j sees, so its estimate is vin + offsets[j]."""
     half = PERIOD / 2
     count = len(inputs)
     time = np.arange(0.0, start + (count + 1.5) * 6 * PERIOD, step)
@@ -34,7 +38,8 @@ def waveform(inputs, codes=None, gain=2.0, start=1e-6, step=0.5e-9):
     table["time"] = time
     for j, vin in enumerate(inputs):
         t10 = start + j * 6 * PERIOD
-        code, levels, residues = decisions(vin, gain)
+        seen = vin + (offsets[j] if offsets else 0.0)
+        code, levels, residues = decisions(seen, gain, hold_error)
         if codes is not None:
             code = codes[j]
         table["vin"][(time >= t10 - 3 * PERIOD) & (time < t10 + 3 * PERIOD)] = vin
@@ -51,6 +56,9 @@ def waveform(inputs, codes=None, gain=2.0, start=1e-6, step=0.5e-9):
             d = levels[k - 1]
             table[f"{array}_hi"][phase] = VDD * (d == 1)
             table[f"{array}_lo"][phase] = VDD * (d >= 0)
+        # B's upper latch holds b from the end of phase 9 until the sequencer takes it
+        final = (time >= end0 + 9 * half) & (time < end0 + 10 * half)
+        table["b_hi"][final] = VDD * (residues[-1] >= 0)
     # the record before the first input holds the first input
     table["vin"][time < start - 3 * PERIOD] = inputs[0]
     return table
@@ -307,26 +315,211 @@ def test_release_alignment_fails_without_its_events():
         adcmeas.release_alignment(table, 1.0e-6, PERIOD, VDD)
 
 
-def test_wake_mode_prints_the_worst_phase(tmp_path, monkeypatch, capsys):
-    good = adcmeas.ideal_code(0.1)
-    table = waveform([0.1] * 3, codes=[good + 4, good, good], start=1.25e-6)
-    record = release_record(0.6037e-6, enable=0.3e-6, stop=table["time"][-1] + 1e-9)
-    for name in ("clk", "en", "rdy", "pre"):
-        table[name] = np.interp(table["time"], record["time"], record[name])
+def write_record(table, path):
     names = ["time"] + [name for name in table if name != "time"]
-    path = tmp_path / "conv.txt"
     with open(path, "w") as handle:
         handle.write(" ".join(names) + "\n")
         for row in zip(*(table[name] for name in names)):
             handle.write(" ".join(f"{value:.12g}" for value in row) + "\n")
+    return str(path)
+
+
+def figures(output):
+    return dict(line.split(" = ") for line in output.splitlines() if not line.startswith("#"))
+
+
+@pytest.fixture
+def supplies(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     monkeypatch.setenv("SIGNOFF_VREFP", "1.2")
     monkeypatch.setenv("SIGNOFF_VREFN", "0.6")
-    assert adcmeas.main(["wake", "--data", str(path)]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if not line.startswith("#"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+
+
+def wake_record(offsets):
+    table = waveform([0.1] * 3, start=1.25e-6, offsets=offsets)
+    record = release_record(0.6037e-6, enable=0.3e-6, stop=table["time"][-1] + 1e-9)
+    for name in ("clk", "en", "rdy", "pre"):
+        table[name] = np.interp(table["time"], record["time"], record[name])
+    return table
+
+
+def test_wake_mode_prints_the_worst_phase(tmp_path, supplies, capsys):
+    # the first conversion sees 4 LSB more than its input
+    path = write_record(wake_record([4 * LSB, 0, 0]), tmp_path / "conv.txt")
+    assert adcmeas.main(["wake", "--data", path]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert float(printed["first_transfer_err_lsb"]) == pytest.approx(4.0, abs=1e-3)
     # second conversion: phase 10 at 1.25 us + 6 T, CODE 6.5 T later; RDY, first seen at 0.604 us, waits 146 ns
     # for the 0.75 us edge, and 7.554 us is rounded up
     measured = 1.25e-6 + 6 * PERIOD + 6.5 * PERIOD - 0.3e-6
     assert float(printed["wake_measured_us"]) == pytest.approx(measured * 1e6, abs=1e-4)
     assert float(printed["sync_wait_us"]) == pytest.approx(0.146, abs=1e-4)
     assert printed["wake_us"] == "7.56"
+
+
+# centres of codes 864, 200, 530, 90 and 973, whose decisions take +1, 0 and -1 in several phases
+SPREAD = [0.4130859, -0.3650391, 0.0216797, -0.4939453, 0.5408203]
+
+
+def test_transfer_estimate_of_ideal_loop_is_the_input():
+    records = adcmeas.transfer_estimates(waveform(SPREAD), PERIOD, VDD)
+    assert [record.vin for record in records] == pytest.approx(SPREAD, abs=1e-9)
+    assert [record.estimate for record in records] == pytest.approx(SPREAD, abs=1e-9)
+    assert [record.code for record in records] == [adcmeas.ideal_code(vin) for vin in SPREAD]
+    assert adcmeas.transfer_error(records, SPREAD) < 1e-6
+
+
+def test_transfer_estimate_carries_a_hold_gain_error():
+    # a phase-1 gain of 2 (1 + 0.001) makes the estimate 1.001 vin: +0.3525 LSB at +0.4131 V, +0.4615 LSB at
+    # +0.5408 V, each less than half an LSB, so the codes stay
+    records = adcmeas.transfer_estimates(waveform(SPREAD, hold_error=1e-3), PERIOD, VDD)
+    assert [record.estimate for record in records] == pytest.approx([1.001 * vin for vin in SPREAD], abs=1e-9)
+    first = records[0]
+    assert first.decisions == (1, 1, 0, -1, 0, 0, 0, 0, 1)
+    assert first.code == 864
+    assert (first.estimate - first.vin) / LSB == pytest.approx(0.3525, abs=1e-4)
+    assert adcmeas.transfer_error(records, SPREAD) == pytest.approx(0.4615, abs=1e-4)
+
+
+def test_transfer_estimate_carries_an_offset():
+    offsets = [0.3 * LSB, -0.7 * LSB, 0.1 * LSB, 0.45 * LSB, -0.2 * LSB]
+    records = adcmeas.transfer_estimates(waveform(SPREAD, offsets=offsets), PERIOD, VDD)
+    errors = [(record.estimate - record.vin) / LSB for record in records]
+    assert errors == pytest.approx([0.3, -0.7, 0.1, 0.45, -0.2], abs=1e-6)
+    assert records[1].r9 == pytest.approx(512 * (SPREAD[1] - 0.7 * LSB) - VREF * 512 * sum(
+        d / 2 ** k for k, d in enumerate(records[1].decisions, start=1)), abs=1e-9)
+
+
+def test_transfer_estimate_fails_on_a_code_the_latches_do_not_give():
+    table = waveform(SPREAD)
+    time = table["time"]
+    # B's upper latch cleared where it holds b of the first conversion
+    table["b_hi"][(time >= 1e-6 + 6 * PERIOD) & (time < 1e-6 + 6.5 * PERIOD)] = 0.0
+    with pytest.raises(adcmeas.MeasureError, match="latches give"):
+        adcmeas.transfer_estimates(table, PERIOD, VDD)
+
+    # every latch half a period late, as a read one phase early would see them
+    table = waveform(SPREAD)
+    shift = int(round(PERIOD / 2 / (time[1] - time[0])))
+    for name in ("a_hi", "a_lo", "b_hi", "b_lo"):
+        table[name] = np.concatenate([np.zeros(shift), table[name][:-shift]])
+    with pytest.raises(adcmeas.MeasureError, match="latches give"):
+        adcmeas.transfer_estimates(table, PERIOD, VDD)
+
+
+@pytest.mark.parametrize("name", ["vout", "a_hi", "a_lo", "b_hi", "b_lo"])
+def test_transfer_estimate_needs_every_column(name):
+    table = waveform(SPREAD[:2])
+    del table[name]
+    with pytest.raises(adcmeas.MeasureError, match=f"no column {name}"):
+        adcmeas.transfer_estimates(table, PERIOD, VDD)
+
+
+def transfer_records(errors, levels=(0.1, -0.2)):
+    return [adcmeas.Transfer(1e-6 * index, vin, adcmeas.ideal_code(vin), vin + error * LSB, (0,) * 9, 0.0, 0)
+            for index, (vin, error) in enumerate(zip(levels, errors))]
+
+
+def test_transfer_error_picks_the_largest_magnitude_in_either_order():
+    assert adcmeas.transfer_error(transfer_records([0.3, -0.5]), [0.1, -0.2]) == pytest.approx(0.5)
+    assert adcmeas.transfer_error(transfer_records([-0.5, 0.3]), [0.1, -0.2]) == pytest.approx(0.5)
+    assert adcmeas.transfer_error(transfer_records([0.5, -0.3]), [0.1, -0.2]) == pytest.approx(0.5)
+    assert adcmeas.transfer_error(transfer_records([-0.3, 0.5]), [0.1, -0.2]) == pytest.approx(0.5)
+
+
+def test_transfer_error_leaves_out_inputs_beyond_full_scale():
+    records = transfer_records([3.0, -0.4], levels=(0.62, -0.2))
+    assert adcmeas.transfer_error(records, [0.62, -0.2]) == pytest.approx(0.4)
+    with pytest.raises(adcmeas.MeasureError, match="within full scale"):
+        adcmeas.transfer_error(records[:1], [0.62])
+
+
+def test_transfer_error_needs_every_input_of_the_list():
+    with pytest.raises(adcmeas.MeasureError, match="never converted"):
+        adcmeas.transfer_error(transfer_records([0.1]), [0.1, -0.2])
+    with pytest.raises(adcmeas.MeasureError, match="not in the input list"):
+        adcmeas.transfer_error(transfer_records([0.1, 0.1]), [0.1])
+    with pytest.raises(adcmeas.MeasureError, match="no conversion"):
+        adcmeas.transfer_error([], [0.1])
+
+
+def test_conv_mode_prints_the_transfer_error(tmp_path, supplies, capsys):
+    cases = tmp_path / "cases.csv"
+    cases.write_text("speed,code,vin_v\n" + "".join(f"fast,0,{vin}\n" for vin in SPREAD))
+    path = write_record(waveform(SPREAD, hold_error=1e-3), tmp_path / "conv.txt")
+    assert adcmeas.main(["conv", "--data", path, "--cases", str(cases)]) == 0
+    output = capsys.readouterr().out
+    printed = figures(output)
+    assert printed["code_err_lsb"] == "0"
+    assert len(printed["transfer_err_lsb"].split(".")[1]) == 3
+    assert float(printed["transfer_err_lsb"]) == pytest.approx(0.4615, abs=1e-3)
+    log = [line for line in output.splitlines() if line.startswith("#")]
+    assert len(log) == len(SPREAD)
+    assert "code= 864" in log[0] and "ideal= 864" in log[0] and "estimate=+0.413499 V" in log[0]
+    assert float(log[0].split("transfer=")[1].split()[0]) == pytest.approx(0.3525, abs=1e-3)
+
+
+def test_corner_tolerance():
+    assert adcmeas.corner_tolerance("tt") == 1
+    assert adcmeas.corner_tolerance("ss_cold") == 2
+    assert adcmeas.corner_tolerance("ff_cold") == 2
+    with pytest.raises(adcmeas.MeasureError, match="SIGNOFF_CORNER"):
+        adcmeas.corner_tolerance(None)
+    with pytest.raises(adcmeas.MeasureError, match="SIGNOFF_CORNER"):
+        adcmeas.corner_tolerance("")
+
+
+def test_wake_mode_counts_codes_within_the_corner_limit(tmp_path, supplies, monkeypatch, capsys):
+    # 0.1 V lies 0.33 LSB above a transition, so 2 LSB more input gives a code 2 too high
+    path = write_record(wake_record([2 * LSB, 0, 0]), tmp_path / "conv.txt")
+    first_code = 1.25e-6 + 6.5 * PERIOD - 0.3e-6
+    second_code = first_code + 6 * PERIOD
+
+    assert adcmeas.main(["wake", "--data", path]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed["code_tolerance_lsb"] == "1"
+    assert float(printed["wake_measured_us"]) == pytest.approx(second_code * 1e6, abs=1e-4)
+    assert float(printed["first_transfer_err_lsb"]) == pytest.approx(2.0, abs=1e-3)
+
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
+    assert adcmeas.main(["wake", "--data", path]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed["code_tolerance_lsb"] == "2"
+    assert float(printed["wake_measured_us"]) == pytest.approx(first_code * 1e6, abs=1e-4)
+
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    assert adcmeas.main(["wake", "--data", path]) == 1
+    assert "SIGNOFF_CORNER" in capsys.readouterr().err
+
+
+def test_break_mode_prints_the_first_transfer_error(tmp_path, supplies, capsys):
+    table, fall, rise = broken_record()
+    path = write_record(table, tmp_path / "conv.txt")
+    assert adcmeas.main(["break", "--data", path]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed["en_fall_phase"] == "7"
+    assert float(printed["first_transfer_err_lsb"]) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_residue_mode_needs_every_input_of_its_list(tmp_path, supplies, capsys):
+    inputs = [0.5953, -0.5953, 0.1494, -0.1494]
+    path = write_record(waveform(inputs), tmp_path / "conv.txt")
+    cases = tmp_path / "residue.csv"
+    cases.write_text("vin_v\n" + "".join(f"{vin}\n" for vin in inputs))
+    assert adcmeas.main(["residue", "--data", path, "--cases", str(cases)]) == 0
+    assert float(figures(capsys.readouterr().out)["err_pct"]) < 1e-6
+
+    # the record lacks the last conversion of the list
+    path = write_record(waveform(inputs[:3]), tmp_path / "short.txt")
+    assert adcmeas.main(["residue", "--data", path, "--cases", str(cases)]) == 1
+    assert "3 conversions in the record for 4 inputs" in capsys.readouterr().err
+
+    # the same inputs in another order
+    path = write_record(waveform([inputs[1], inputs[0]] + inputs[2:]), tmp_path / "swapped.txt")
+    assert adcmeas.main(["residue", "--data", path, "--cases", str(cases)]) == 1
+    assert "conversion 1 has input -0.595300 V" in capsys.readouterr().err
+
+    cases.write_text("level\n0.5953\n")
+    assert adcmeas.main(["residue", "--data", path, "--cases", str(cases)]) == 1
+    assert "vin_v" in capsys.readouterr().err

@@ -45,10 +45,10 @@ test-rtl: build/rtl/sequencer_tb.vvp
 signoff: all
 	$(SIGNOFF) run signoff/adc.toml
 
-# the 16 fast inputs at typical, with their codes
+# the 16 fast inputs at typical, with their codes and transfer estimates
 convert: python-deps all
-	$(SIGNOFF) sim signoff/adc.toml conv_fast --corner tt
-	grep '^#' build/signoff/adc.sim.conv_fast/spec/conv_fast/tt/post.log
+	$(SIGNOFF) sim signoff/adc.toml convert --corner tt
+	grep '^#\|_lsb' build/signoff/adc.sim.convert/spec/convert/tt/post.log
 
 # OTA offset after auto-zero with one input device shifted by 12 mV, both speeds
 offset:
@@ -97,7 +97,7 @@ sequencer-bench:
 # Real-number model
 # The sine and the plot read the folders of earlier model runs; name others with MODEL_PARAMS and MODEL_RAMP_RUN.
 .PHONY: model-sine inl-plot
-MODEL_PARAMS ?= build/signoff/adc.sim.agree/spec/agree/tt/model.params
+MODEL_PARAMS ?= build/signoff/adc.sim.conv_fast/spec/conv_fast/tt/model.params
 MODEL_RAMP_RUN ?= build/signoff/adc.sim.model_ramp/spec/model_ramp/ss_cold
 MODEL_RAMP_LABEL ?= signoff sim model_ramp --corner ss_cold
 

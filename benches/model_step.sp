@@ -1,4 +1,4 @@
-* model_step: two conversions whose residues reach every DAC level in both arrays, for each array's gain and DAC errors and the OTA's settling, 333 kS/s
+* model_step: four conversions of the whole converter, each reaching every DAC level in both arrays, for each array's gain and DAC errors and the OTA's settling, 333 kS/s
 
 .param tclk=500n fastpin=1 ten=200n tdis=1
 .include vin_step.inc
@@ -18,8 +18,9 @@ set xtrtol=28
 set wr_singlescale
 set wr_vecnames
 save srcp srcn outp outn valid a_hi a_lo b_hi b_lo xadc.p1 xadc.p1e xadc.p2 xadc.p2e
-* the second VALID comes at 7.25 us, or a period later where the bias comes up slowly
-tran 0.5n 8.5u 0 2n
+* The fit leaves out the first conversion after power-up and uses the next three, one input hold for each DAC
+* level. The fourth VALID comes at 13.25 us, or a period later where the bias comes up slowly.
+tran 0.5n 14.5u 0 2n
 let vin = v(srcp) - v(srcn)
 let vout = v(outp) - v(outn)
 let p1 = v(xadc.p1)

@@ -1,10 +1,11 @@
 // Real-number model of the cyclic ADC's analog loop: the shared OTA, arrays A and B and their five comparators.
 // It follows the sequencer's controls at every CLK edge. The array that held during the phase just ended gives
-// the residue 2 v - d Vref through its own ratio, DAC and offset errors, the OTA's finite gain at that output
-// level and its slew and settling from the previous output, and the array that sampled decides on that value
-// with its own thresholds. The decisions go back to the sequencer through its comparator pins, so the codes
-// are the sequencer's. Every parameter is read from a file of "name value" lines; a missing, unknown or
-// garbled line stops the run.
+// the residue 2 v - d Vref through its own ratio, DAC and offset errors (A's hold of the input sample has a ratio
+// and offset of its own), the OTA's finite gain at that output level and its slew and settling from the previous
+// output, and the array that sampled decides on that value with its own thresholds. The decisions go back to the
+// sequencer through its comparator pins, so the codes are the sequencer's, and at the final decision the model
+// also forms the input estimate from its nine decisions and the residue of phase 9. Every parameter is read from
+// a file of "name value" lines; a missing, unknown or garbled line stops the run.
 
 `timescale 1ns / 1ps
 
@@ -34,6 +35,7 @@ module cyclic_adc_model #(
   real ratio_a, ratio_b;
   real dac_a, dac_b;
   real offset_a, offset_b;
+  real ratio_in, offset_in;
   real memory;
   real beta;
   real tau, slew, dead_time;
@@ -50,8 +52,15 @@ module cyclic_adc_model #(
   real out;
   real previous_residue;
   real sample_a, sample_b;
+  logic input_held;
   int  decision_a, decision_b;
   real last_edge;
+
+  // Decisions of the conversion in progress, for the input estimate
+  int  decisions[1:9];
+  int  decided;
+  real estimate;
+  int  estimates;
 
   task automatic fail(input string what);
     $display("error: model parameters %s: %s", PARAMS, what);
@@ -59,7 +68,7 @@ module cyclic_adc_model #(
   endtask
 
   // Parameter file
-  localparam int Named = 18;
+  localparam int Named = 20;
 
   task automatic read_params;
     int    file, count, line_number, which;
@@ -69,7 +78,7 @@ module cyclic_adc_model #(
     real   values[Named];
     string names[Named] = '{"vref", "ratio_a", "ratio_b", "dac_a", "dac_b", "offset_a", "offset_b", "memory",
                             "beta", "tau", "slew", "dead_time", "th_a_hi", "th_a_lo", "th_b_hi", "th_b_lo",
-                            "th_b_zero", "comparator_delay"};
+                            "th_b_zero", "comparator_delay", "ratio_in", "offset_in"};
 
     file = $fopen(PARAMS, "r");
     if (file == 0) fail("cannot be opened");
@@ -128,6 +137,8 @@ module cyclic_adc_model #(
     th_b_lo          = values[15];
     th_b_zero        = values[16];
     comparator_delay = values[17];
+    ratio_in         = values[18];
+    offset_in        = values[19];
     if (vref <= 0.0 || beta <= 0.0 || tau <= 0.0 || slew <= 0.0) fail("vref, beta, tau and slew must be positive");
   endtask
 
@@ -189,9 +200,13 @@ module cyclic_adc_model #(
     previous_residue = 0.0;
     sample_a         = 0.0;
     sample_b         = 0.0;
+    input_held       = 1'b0;
     decision_a       = 0;
     decision_b       = 0;
     last_edge        = 0.0;
+    decided          = 0;
+    estimate         = 0.0;
+    estimates        = 0;
     a_hi = 1'b0;
     a_lo = 1'b0;
     b_hi = 1'b0;
@@ -216,16 +231,35 @@ module cyclic_adc_model #(
     end
   endtask
 
+  // Decision record and input estimate
+  // A takes the input twice (phases 10 and 0); the second one is d1, so a new input sample restarts the count.
+  task automatic record_decision(input logic first, input int decision);
+    decided = first ? 1 : decided + 1;
+    if (decided <= 9) decisions[decided] = decision;
+  endtask
+
+  task automatic input_estimate(input real last_residue);
+    real sum;
+    if (decided != 9) return;
+    sum = 0.0;
+    for (int phase = 1; phase <= 9; phase++) sum += decisions[phase] * vref / (2.0 ** phase);
+    estimate = sum + last_residue / 512.0;
+    estimates++;
+  endtask
+
   // End of a CLK-high phase
   // The controls read here are those of the phase that is ending, since the sequencer's registers change after
   // this block has run.
   always @(negedge clk) begin : high_phase_end
     logic hi, lo;
-    end_phase(a_hold1, az1, sample_a, decision_a, ratio_a, dac_a, offset_a);
+    end_phase(a_hold1, az1, sample_a, decision_a, input_held ? ratio_in : ratio_a, dac_a,
+              input_held ? offset_in : offset_a);
 
     if (b_samp1 && !pre) begin
       sample_b = out;
       decide(out, zero ? th_b_zero : th_b_hi, th_b_lo, hi, lo, decision_b);
+      if (zero) input_estimate(out);
+      else record_decision(1'b0, decision_b);
 
       // the final bit is 1 for a residue exactly on its threshold
       if (zero) hi = out >= th_b_zero;
@@ -241,7 +275,9 @@ module cyclic_adc_model #(
 
     if (a_samp2 && !pre) begin
       sample_a = a_insel ? vin : out;
+      input_held = a_insel;
       decide(sample_a, th_a_hi, th_a_lo, hi, lo, decision_a);
+      record_decision(a_insel, decision_a);
       a_hi <= #(comparator_delay * 1e9) hi;
       a_lo <= #(comparator_delay * 1e9) lo;
     end

@@ -1,4 +1,5 @@
-// Model with the sequencer, converting a list of inputs (one differential level in volts a line) into a list of codes
+// Model with the sequencer, converting a list of inputs (one differential level in volts a line) into lines of
+// code and input estimate (volts)
 
 `timescale 1ns / 1ps
 
@@ -48,8 +49,9 @@ module model_bench #(
       vin = level;
       @(posedge valid);
       #(PERIOD / 4);
-      $fdisplay(sink, "%0d", code);
       count++;
+      if (analog.estimates != count) $fatal(1, "error: conversion %0d has no input estimate of its own", count);
+      $fdisplay(sink, "%0d %.9e", code, analog.estimate);
     end
     $fclose(sink);
     if (count == 0) $fatal(1, "error: %s holds no input", INPUTS);

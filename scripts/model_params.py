@@ -10,15 +10,21 @@ from scipy.optimize import curve_fit, least_squares
 
 from adcmeas import crossings as edges
 
-NAMES = ["vref", "ratio_a", "ratio_b", "dac_a", "dac_b", "offset_a", "offset_b", "memory", "beta", "tau", "slew",
-         "dead_time", "th_a_hi", "th_a_lo", "th_b_hi", "th_b_lo", "th_b_zero", "comparator_delay"]
+NAMES = ["vref", "ratio_a", "ratio_b", "dac_a", "dac_b", "offset_a", "offset_b", "ratio_in", "offset_in", "memory",
+         "beta", "tau", "slew", "dead_time", "th_a_hi", "th_a_lo", "th_b_hi", "th_b_lo", "th_b_zero",
+         "comparator_delay"]
 MAX_LEVELS = 16
 
 # C1 / (C1 + C2 + input and bus capacitance) of the arrays as designed; the gain fit below takes up any error in it
 BETA = 0.44
 
-# fewest hold phases of one array that the gain, DAC and offset fit accepts
+# fewest hold phases of one array, past the input hold, and fewest input holds that the array fit accepts
 FEWEST_PHASES = 6
+FEWEST_INPUT_HOLDS = 3
+
+# The first conversion after power-up is left out of every fit. It follows the power-up state and not a
+# previous conversion, as no later conversion does.
+FIRST_FITTED = 1
 
 
 class ParamError(Exception):
@@ -196,7 +202,8 @@ END_LEAD = 2e-9
 
 
 def hold_phases(table, period, vdd):
-    """Every residue phase of every complete conversion, numbered from the VALID pulses as the residue bench does.
+    """Every residue phase of every complete conversion, numbered from the VALID pulses as the residue bench does
+    (conversion 0 is the first after power-up).
 
     A phase's hold begins as its P1 or P2 rises and ends as the early edge of the same phase falls, when the
     other array's summing plates open. Its end value is read END_LEAD before that edge, as the residue bench reads
@@ -211,8 +218,8 @@ def hold_phases(table, period, vdd):
     falls = {1: edges(time, column(table, "p1e"), threshold, False),
              2: edges(time, column(table, "p2e"), threshold, False)}
     phases = []
-    conversion = 0
-    for valid in edges(time, column(table, "valid"), threshold):
+    complete = 0
+    for conversion, valid in enumerate(edges(time, column(table, "valid"), threshold)):
         end0 = valid - 5 * period
         if end0 - half < time[0]:
             continue
@@ -235,10 +242,35 @@ def hold_phases(table, period, vdd):
             phases.append(Phase(conversion, number, 1 if hi else (0 if lo else -1), sample, start, end, begins[0],
                                 ends[0]))
             sample = start = end
-        conversion += 1
-    if conversion < 2:
+        complete += 1
+    if complete < 2:
         raise ParamError("fewer than two complete conversions in the record")
     return phases
+
+
+def fitted(phases):
+    """The phases of every conversion after the first one after power-up."""
+    return [phase for phase in phases if phase.conversion >= FIRST_FITTED]
+
+
+def phases_from_residues(records, vref):
+    """Phases from the residue records of a conversion run: (conversion, phase, previous decision, decision,
+    previous residue, error against 2 r - d Vref). The output starts from zero in phase 1, after the auto-zero,
+    and from the previous residue in every other phase."""
+    phases = []
+    for record in records:
+        conversion, number, _, decision, previous, error = record[:6]
+        end = error + 2 * previous - decision * vref
+        start = 0.0 if number == 1 else previous
+        phases.append(Phase(conversion, number, decision, previous, start, end, 0.0, 0.0))
+    return phases
+
+
+def misfit(phases, values, aol, period):
+    """Largest magnitude of the model's residue less the measured one, each phase with its array's terms."""
+    if not phases:
+        raise ParamError("no phases to compare")
+    return max(abs(residue(phase, *terms(phase, values), values, aol, period) - phase.end) for phase in phases)
 
 
 def dead_time(phases, period):
@@ -297,19 +329,37 @@ def settling(table, phases, smallest_step=0.02):
 # Gain, DAC and offset of each array
 
 def fit_array(phases, array, values, aol, period):
-    """(ratio, dac, offset) of one array that bring the model's end-of-phase residues closest to the transistors'."""
-    chosen = [phase for phase in phases if (phase.number % 2 == 1) == (array == "a")]
-    if len(chosen) < FEWEST_PHASES:
-        raise ParamError(f"array {array}: only {len(chosen)} hold phases")
-    if len({phase.decision for phase in chosen}) < 3:
+    """({name: value}, largest misfit) of the terms of one array that bring the model's end-of-phase residues
+    closest to the transistors', from the conversions after the first. Array A's hold of the input sample has a
+    ratio and offset of its own (ratio_in, offset_in) and shares A's DAC."""
+    chosen = [phase for phase in fitted(phases) if (phase.number % 2 == 1) == (array == "a")]
+    later = [phase for phase in chosen if phase.number > 1]
+    if len(later) < FEWEST_PHASES:
+        raise ParamError(f"array {array}: only {len(later)} hold phases after the input hold")
+    if len({phase.decision for phase in later}) < 3:
         raise ParamError(f"array {array}: the phases do not reach all three DAC levels")
+    names = [f"ratio_{array}", f"dac_{array}", f"offset_{array}"]
+    start = [2.0, 1.0, 0.0]
+    if array == "a":
+        inputs = [phase.sample for phase in chosen if phase.number == 1]
+        if len(inputs) < FEWEST_INPUT_HOLDS or max(inputs) - min(inputs) < 0.3:
+            raise ParamError(f"array a: {len(inputs)} input holds, fewer than {FEWEST_INPUT_HOLDS} or within 0.3 V")
+        names += ["ratio_in", "offset_in"]
+        start += [2.0, 0.0]
 
     def misfit(unknown):
-        ratio, dac, offset = unknown
-        return [residue(phase, ratio, dac, offset, values, aol, period) - phase.end for phase in chosen]
+        trial = dict(values, **dict(zip(names, unknown)))
+        return [residue(phase, *terms(phase, trial), trial, aol, period) - phase.end for phase in chosen]
 
-    result = least_squares(misfit, [2.0, 1.0, 0.0], x_scale=[1e-3, 1e-3, 1e-3])
+    result = least_squares(misfit, start, x_scale=[1e-3] * len(names))
     if not result.success:
         raise ParamError(f"array {array}: the fit did not converge")
-    ratio, dac, offset = result.x
-    return float(ratio), float(dac), float(offset), float(np.max(np.abs(result.fun)))
+    return dict(zip(names, map(float, result.x))), float(np.max(np.abs(result.fun)))
+
+
+def terms(phase, values):
+    """(ratio, dac, offset) of the array that holds the phase; phase 1 is A's hold of the input sample."""
+    if phase.number == 1:
+        return values["ratio_in"], values["dac_a"], values["offset_in"]
+    array = "a" if phase.number % 2 else "b"
+    return values[f"ratio_{array}"], values[f"dac_{array}"], values[f"offset_{array}"]

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Block runs on the extracted core, the real-number model's parameters from them, and the model's ramp, its
-agreement with the transistors on the 16 fast DC inputs, and a coherent sine."""
+"""Block runs on the extracted core, the real-number model's parameters from them, and the model's ramp, the 16
+fast DC inputs on the transistors against the model, and a coherent sine."""
 
 import argparse
 import concurrent.futures
@@ -23,6 +23,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PERIOD = {"fast": 500e-9, "slow": 4e-6}
 STEP_INPUTS = "tests/cases/model_step_inputs.csv"
 DC_INPUTS = "tests/cases/dc_inputs.csv"
+IDEAL_PARAMS = "tests/cases/model_ideal.params"
 POINTS_PER_CODE = 16
 
 # simulations run side by side in one command; signoff counts a command bench as one core, so one by default
@@ -153,7 +154,7 @@ def extract(folder, runs, vdd, vref, corner):
     trips = model_params.trip_points(adcmeas.read_table(os.path.join(folder, "comparators.txt")), vdd)
     runs["step"].result()
     table = adcmeas.read_table(os.path.join(folder, "step.txt"))
-    phases = model_params.hold_phases(table, period, vdd)
+    phases = model_params.fitted(model_params.hold_phases(table, period, vdd))
 
     values = {"vref": vref, "memory": 0.0, "beta": model_params.BETA}
     values["dead_time"] = model_params.dead_time(phases, period)
@@ -161,8 +162,8 @@ def extract(folder, runs, vdd, vref, corner):
     values.update(trips)
     misfit = 0.0
     for array in ("a", "b"):
-        ratio, dac, offset, worst = model_params.fit_array(phases, array, values, aol, period)
-        values[f"ratio_{array}"], values[f"dac_{array}"], values[f"offset_{array}"] = ratio, dac, offset
+        found, worst = model_params.fit_array(phases, array, values, aol, period)
+        values.update(found)
         misfit = max(misfit, worst)
     path = os.path.join(folder, "model.params")
     model_params.write_params(path, values, aol, f"block runs on the extracted core at {corner}, 333 kS/s")
@@ -178,6 +179,8 @@ def extract(folder, runs, vdd, vref, corner):
         print(f"ratio_{array}_err_pct = {(values[f'ratio_{array}'] / 2 - 1) * 100:.4f}")
         print(f"dac_{array}_err_pct = {(values[f'dac_{array}'] - 1) * 100:.4f}")
         print(f"offset_{array}_mv = {values[f'offset_{array}'] * 1e3:.4f}")
+    print(f"ratio_in_err_pct = {(values['ratio_in'] / 2 - 1) * 100:.4f}")
+    print(f"offset_in_mv = {values['offset_in'] * 1e3:.4f}")
     for name in ("th_a_hi", "th_a_lo", "th_b_hi", "th_b_lo", "th_b_zero"):
         print(f"{name}_mv = {values[name] * 1e3:.2f}")
     print(f"comparator_delay_ns = {values['comparator_delay'] * 1e9:.3f}")
@@ -195,7 +198,7 @@ def decision_from(sample, number, values):
 # The model
 
 def run_model(folder, params, levels, speed, name):
-    """Codes of the model with the sequencer for each input level, one conversion each."""
+    """(codes, input estimates in volts) of the model with the sequencer, one conversion for each input level."""
     inputs = os.path.join(folder, f"{name}_inputs.txt")
     codes = os.path.join(folder, f"{name}_codes.txt")
     with open(inputs, "w") as handle:
@@ -212,19 +215,34 @@ def run_model(folder, params, levels, speed, name):
         done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
         if done.returncode != 0 or "error" in (done.stdout + done.stderr).lower():
             raise RunError(f"{command[0]} failed: {(done.stdout + done.stderr).strip()[-400:]}")
-    with open(codes) as handle:
-        try:
-            found = [int(line) for line in handle.read().split()]
-        except ValueError:
-            raise RunError(f"{codes}: a code is not an integer")
-    if len(found) != len(levels):
-        raise RunError(f"{codes}: {len(found)} codes for {len(levels)} inputs")
-    return found
+    return read_model_output(codes, len(levels))
+
+
+def read_model_output(path, count):
+    """(codes, estimates) from the model bench's lines of 'code estimate_v'; anything else fails."""
+    if not os.path.isfile(path):
+        raise RunError(f"no model output {path}")
+    codes, estimates = [], []
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if len(fields) != 2:
+                raise RunError(f"{path}:{number}: not 'code estimate_v'")
+            try:
+                codes.append(int(fields[0]))
+                estimates.append(float(fields[1]))
+            except ValueError:
+                raise RunError(f"{path}:{number}: not 'code estimate_v'")
+            if not np.isfinite(estimates[-1]):
+                raise RunError(f"{path}:{number}: the estimate is not a number")
+    if len(codes) != count:
+        raise RunError(f"{path}: {len(codes)} codes for {count} inputs")
+    return codes, estimates
 
 
 def ramp(folder, params, vref, speed):
     levels = linearity.ramp_inputs(vref, POINTS_PER_CODE)
-    codes = run_model(folder, params, levels, speed, f"ramp_{speed}")
+    codes, _ = run_model(folder, params, levels, speed, f"ramp_{speed}")
     inl, dnl = linearity.inl_dnl(linearity.transitions(levels, codes))
     path = os.path.join(folder, f"linearity_{speed}.csv")
     with open(path, "w") as handle:
@@ -263,40 +281,81 @@ def command_ramp():
     print(f"dnl_lsb = {dnl:.4f}")
 
 
-def command_agree():
+def command_conv():
+    """The 16 fast inputs once on the transistors, the block runs, and the model with its fitted and its ideal
+    parameters on the same inputs."""
     folder, header, netlist, vdd, vref, corner = environment_values()
+    period = PERIOD["fast"]
+    lsb = 2 * vref / 1024
     started = time.time()
-    levels = read_levels(os.path.join(ROOT, DC_INPUTS), "fast")
+    cases = adcmeas.read_cases(os.path.join(ROOT, DC_INPUTS), "fast")
     with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
-        decks = conversion_decks(folder, header, netlist, levels)
+        decks = conversion_decks(folder, header, netlist, cases)
         conversions = {f"conversion {number}": pool.submit(simulate, deck, folder)
                        for number, (_, deck) in enumerate(decks, 1)}
         runs = block_runs(folder, header, netlist, pool)
         params = extract(folder, runs, vdd, vref, corner)
-        model = run_model(folder, params, levels, "fast", "agree")
+        model_codes, model_estimates = run_model(folder, params, cases, "fast", "conv")
+        _, ideal_estimates = run_model(folder, os.path.join(ROOT, IDEAL_PARAMS), cases, "fast", "conv_ideal")
         for conversion in conversions.values():
             conversion.result()
     runs.update(conversions)
     report_cpu(runs, started)
 
-    results = []
+    records, residues = [], []
     for data, _ in decks:
-        results += adcmeas.conversions(adcmeas.read_table(os.path.join(folder, data)), PERIOD["fast"], vdd)
-    transistor = {}
-    for _, level, code in results:
-        matched = [index for index, vin in enumerate(levels) if abs(vin - level) < 1e-5]
+        table = adcmeas.read_table(os.path.join(folder, data))
+        records += adcmeas.transfer_estimates(table, period, vdd, vref)
+        residues += adcmeas.residue_phases(table, period, vdd, vref)
+    code_error = adcmeas.code_error([(record.sample, record.vin, record.code) for record in records], cases, vref)
+    transfer_error = adcmeas.transfer_error(records, cases, vref)
+    transistor = per_input(records, cases)
+    transistor_codes = [record.code for record in transistor]
+    transistor_estimates = [record.estimate for record in transistor]
+    values, aol = model_params.read_params(params)
+    misfit = model_params.misfit(model_params.phases_from_residues(residues, vref), values, aol, period)
+
+    print("# input, codes (transistors, model, ideal), estimates (transistors, model) and their errors in LSB")
+    for level, first, second, one, other in zip(cases, transistor_codes, model_codes, transistor_estimates,
+                                                model_estimates):
+        print(f"# vin={level:+.6f} V transistor={first:4d} model={second:4d} ideal={adcmeas.ideal_code(level, vref):4d}"
+              f" estimate transistor={one:+.6f} V ({(one - level) / lsb:+.3f}) model={other:+.6f} V "
+              f"({(other - level) / lsb:+.3f})")
+    print("# transistor codes " + " ".join(map(str, transistor_codes)))
+    print("# model codes " + " ".join(map(str, model_codes)))
+    print("# transistor estimates (V) " + " ".join(f"{value:+.6f}" for value in transistor_estimates))
+    print("# model estimates (V) " + " ".join(f"{value:+.6f}" for value in model_estimates))
+    print(f"code_err_lsb = {code_error}")
+    print(f"transfer_err_lsb = {transfer_error:.4f}")
+    print(f"code_diff_lsb = {code_difference(transistor_codes, model_codes)}")
+    print(f"fine_diff_lsb = {fine_difference(transistor_estimates, model_estimates, lsb):.4f}")
+    print(f"ideal_fine_diff_lsb = {fine_difference(transistor_estimates, ideal_estimates, lsb):.4f}")
+    # residues of every phase of the 16 conversions, which the fit did not see
+    print(f"misfit_mv = {misfit * 1e3:.4f}")
+
+
+def per_input(records, cases):
+    """The first conversion of each input, in the order of the input list; every input must be converted."""
+    found = {}
+    for record in records:
+        matched = [index for index, vin in enumerate(cases) if abs(vin - record.vin) < 1e-5]
         if not matched:
-            raise RunError(f"converted input {level:.6f} V is not in the input list")
-        transistor.setdefault(matched[0], code)
-    missing = [levels[index] for index in range(len(levels)) if index not in transistor]
+            raise RunError(f"converted input {record.vin:.6f} V is not in the input list")
+        found.setdefault(matched[0], record)
+    missing = [cases[index] for index in range(len(cases)) if index not in found]
     if missing:
         raise RunError(f"inputs never converted on transistors: {missing}")
-    transistor_codes = [transistor[index] for index in range(len(levels))]
-    for level, first, second in zip(levels, transistor_codes, model):
-        print(f"# vin={level:+.6f} V transistor={first:4d} model={second:4d} ideal={adcmeas.ideal_code(level, vref):4d}")
-    print("# transistor codes " + " ".join(map(str, transistor_codes)))
-    print("# model codes " + " ".join(map(str, model)))
-    print(f"code_diff_lsb = {code_difference(transistor_codes, model)}")
+    return [found[index] for index in range(len(cases))]
+
+
+def fine_difference(first, second, lsb):
+    """Largest magnitude of the difference between two lists of input estimates of the same inputs, in LSB."""
+    if len(first) != len(second) or not first:
+        raise RunError("the estimate lists differ in length or are empty")
+    differences = np.abs(np.asarray(first, dtype=float) - np.asarray(second, dtype=float))
+    if not np.all(np.isfinite(differences)):
+        raise RunError("an estimate is not a number")
+    return float(differences.max()) / lsb
 
 
 def code_difference(first, second):
@@ -325,7 +384,7 @@ def command_sine(params, noise_lsb, powers, vref, seed):
         generator = np.random.default_rng(seed)
         levels = linearity.sine_inputs(vref, 10 ** (-0.1 / 20), cycles, count)
         levels = levels + generator.normal(0.0, noise_lsb * lsb, count)
-        codes = run_model(folder, os.path.abspath(params), levels, speed, f"sine_{speed}")
+        codes, _ = run_model(folder, os.path.abspath(params), levels, speed, f"sine_{speed}")
         sndr = linearity.sndr_db(codes, cycles)
         bits = linearity.enob(sndr)
         rate = 1 / (6 * PERIOD[speed])
@@ -337,7 +396,7 @@ def command_sine(params, noise_lsb, powers, vref, seed):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["ramp", "agree", "sine"])
+    parser.add_argument("mode", choices=["ramp", "conv", "sine"])
     parser.add_argument("--params", help="parameter file of a model run (sine)")
     parser.add_argument("--noise-lsb", type=float, default=0.18, help="input-referred noise, LSB rms (sine)")
     # power bench figures of the CI run of commit fbd6882
@@ -349,8 +408,8 @@ def main(argv=None):
     try:
         if args.mode == "ramp":
             command_ramp()
-        elif args.mode == "agree":
-            command_agree()
+        elif args.mode == "conv":
+            command_conv()
         else:
             if not args.params or not os.path.isfile(args.params):
                 raise RunError(f"no parameter file {args.params}")

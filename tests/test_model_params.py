@@ -179,40 +179,63 @@ def test_dead_time_is_what_the_hold_leaves_of_half_a_period():
     assert model_params.dead_time(phases, PERIOD) == pytest.approx(12e-9)
 
 
-def synthetic_phases(ratio, dac, offset, values, aol):
-    phases, generator = [], np.random.default_rng(3)
-    for conversion in range(3):
-        sample, start = float(generator.uniform(-0.55, 0.55)), 0.0
+def loop_values(**terms):
+    values, _ = ideal()
+    values.update(tau=14e-9, slew=27e6, dead_time=12.7e-9, beta=0.44)
+    values.update(terms)
+    return values
+
+
+TERMS = dict(ratio_a=1.9978, dac_a=0.9979, offset_a=-7.5e-6, ratio_b=2.0026, dac_b=1.0001, offset_b=2.8e-5,
+             ratio_in=2.0011, offset_in=-4.2e-4)
+
+
+def synthetic_phases(values, aol, inputs=(0.2515, 0.496, -0.097, -0.392, 0.33)):
+    """Conversions of the model's own residue equation, each phase with the terms of the array that holds it."""
+    phases = []
+    for conversion, level in enumerate(inputs):
+        sample, start = level, 0.0
         for number in range(1, 10):
             decision = 1 if sample > 0.15 else (-1 if sample < -0.15 else 0)
             phase = Phase(conversion, number, decision, sample, start, 0.0, 0.0, 0.0)
-            phase.end = model_params.residue(phase, ratio[number % 2], dac[number % 2], offset[number % 2], values,
-                                             aol, PERIOD)
+            phase.end = model_params.residue(phase, *model_params.terms(phase, values), values, aol, PERIOD)
             phases.append(phase)
             sample = start = phase.end
     return phases
 
 
 def test_fit_recovers_each_arrays_gain_dac_and_offset():
-    values, _ = ideal()
-    values.update(tau=14e-9, slew=27e6, dead_time=12.7e-9, beta=0.44)
     aol = [(-0.6, 83.0), (0.0, 84.0), (0.6, 83.0)]
-    # index 1 is array A (odd phases), index 0 array B
-    ratio, dac, offset = (2.0026, 1.9978), (1.0001, 0.9979), (2.8e-5, -7.5e-6)
-    phases = synthetic_phases(ratio, dac, offset, values, aol)
-    found_a = model_params.fit_array(phases, "a", values, aol, PERIOD)
-    found_b = model_params.fit_array(phases, "b", values, aol, PERIOD)
-    assert found_a[:3] == pytest.approx((1.9978, 0.9979, -7.5e-6), abs=2e-7)
-    assert found_b[:3] == pytest.approx((2.0026, 1.0001, 2.8e-5), abs=2e-7)
-    assert max(found_a[3], found_b[3]) < 1e-7
+    phases = synthetic_phases(loop_values(**TERMS), aol)
+    found_a, worst_a = model_params.fit_array(phases, "a", loop_values(), aol, PERIOD)
+    found_b, worst_b = model_params.fit_array(phases, "b", loop_values(), aol, PERIOD)
+    assert set(found_a) == {"ratio_a", "dac_a", "offset_a", "ratio_in", "offset_in"}
+    assert set(found_b) == {"ratio_b", "dac_b", "offset_b"}
+    for name, value in dict(found_a, **found_b).items():
+        assert value == pytest.approx(TERMS[name], abs=2e-7), name
+    assert max(worst_a, worst_b) < 1e-7
+
+
+def test_input_hold_has_terms_of_its_own():
+    values = loop_values(**TERMS)
+    hold, later = Phase(0, 1, 1, 0.4, 0.0, 0.0, 0, 0), Phase(0, 3, 1, 0.4, 0.1, 0.0, 0, 0)
+    assert model_params.terms(hold, values) == (2.0011, 0.9979, -4.2e-4)
+    assert model_params.terms(later, values) == (1.9978, 0.9979, -7.5e-6)
+    assert model_params.terms(Phase(0, 4, 1, 0.4, 0.1, 0.0, 0, 0), values) == (2.0026, 1.0001, 2.8e-5)
 
 
 def test_fit_with_too_few_phases_fails():
-    values, _ = ideal()
-    values.update(tau=14e-9, slew=27e6, dead_time=12.7e-9)
-    phases = synthetic_phases((2.0, 2.0), (1.0, 1.0), (0.0, 0.0), values, [(0.0, 80.0)])[:9]
+    aol = [(0.0, 80.0)]
+    phases = synthetic_phases(loop_values(), aol)[:18]
     with pytest.raises(model_params.ParamError):
-        model_params.fit_array(phases, "a", values, [(0.0, 80.0)], PERIOD)
+        model_params.fit_array(phases, "a", loop_values(), aol, PERIOD)
+
+
+def test_fit_with_input_holds_close_together_fails():
+    aol = [(0.0, 80.0)]
+    phases = synthetic_phases(loop_values(), aol, (0.2515, 0.496, 0.33, 0.44))
+    with pytest.raises(model_params.ParamError, match="input holds"):
+        model_params.fit_array(phases, "a", loop_values(), aol, PERIOD)
 
 
 def test_comparator_delay_is_the_slowest_whichever_comparator_it_is():
@@ -293,3 +316,78 @@ def test_latches_that_contradict_each_other_fail():
     table["a_lo"][:] = 0.0
     with pytest.raises(model_params.ParamError):
         model_params.hold_phases(table, PERIOD, 1.8)
+
+
+def test_fit_leaves_out_the_first_conversion():
+    aol = [(0.0, 84.0)]
+    phases = synthetic_phases(loop_values(**TERMS), aol)
+    for phase in phases:
+        if phase.conversion == 0:
+            phase.end += 0.01
+    found, _ = model_params.fit_array(phases, "a", loop_values(), aol, PERIOD)
+    assert found["ratio_a"] == pytest.approx(1.9978, abs=2e-7)
+    assert found["offset_in"] == pytest.approx(-4.2e-4, abs=2e-7)
+
+
+# Misfit on residues that the fit did not see
+
+@pytest.mark.parametrize("errors", [(0.4e-3, -0.9e-3), (-0.9e-3, 0.4e-3)])
+def test_misfit_is_the_largest_magnitude_either_way(errors):
+    values = loop_values(**TERMS)
+    aol = [(0.0, 84.0)]
+    phases = synthetic_phases(values, aol)
+    phases[9].end += errors[0]
+    phases[12].end += errors[1]
+    assert model_params.misfit(phases, values, aol, PERIOD) == pytest.approx(0.9e-3, abs=1e-9)
+
+
+def test_misfit_of_no_phases_fails():
+    values, aol = ideal()
+    with pytest.raises(model_params.ParamError):
+        model_params.misfit([], values, aol, PERIOD)
+
+
+def test_phases_from_residue_records():
+    # (conversion, phase, previous decision, decision, previous residue, error, residue, sample time)
+    records = [(0, 1, 0, 1, 0.4, 1e-3, 0.201, 1e-6), (0, 2, 1, -1, 0.201, -2e-3, 0.9999, 1e-6)]
+    first, second = model_params.phases_from_residues(records, 0.6)
+    assert (first.number, first.decision, first.sample, first.start, first.end) == pytest.approx(
+        (1, 1, 0.4, 0.0, 0.201))
+    assert (second.number, second.decision, second.sample, second.start, second.end) == pytest.approx(
+        (2, -1, 0.201, 0.201, 2 * 0.201 + 0.6 - 2e-3))
+
+
+# Inputs of the step run
+
+def decision_sets(level, margin, vref=0.6):
+    """Levels that each array decides in one conversion of the ideal loop, for every way that the decisions
+    within margin of a threshold (+/-Vref/4, and B's upper comparator as low as 117 mV) can fall."""
+    outcomes = set()
+
+    def walk(residue, stage, seen_a, seen_b):
+        if stage == 10:
+            outcomes.add((seen_a, seen_b))
+            return
+        upper = [vref / 4] + ([0.117] if stage % 2 == 0 else [])
+        choices = {1 if residue > vref / 4 else (-1 if residue < -vref / 4 else 0)}
+        if any(abs(residue - threshold) < margin for threshold in upper):
+            choices |= {0, 1}
+        if abs(residue + vref / 4) < margin:
+            choices |= {0, -1}
+        for decision in choices:
+            seen = (seen_a | {decision}, seen_b) if stage % 2 else (seen_a, seen_b | {decision})
+            walk(2 * residue - decision * vref, stage + 1, *seen)
+
+    walk(level, 1, frozenset(), frozenset())
+    return outcomes
+
+
+def test_each_fitted_step_conversion_reaches_every_level_in_both_arrays():
+    with open(os.path.join(ROOT, "tests", "cases", "model_step_inputs.csv")) as handle:
+        levels = [float(line) for line in handle.read().split()[1:]]
+    assert len(levels) == 4
+    for level in levels[model_params.FIRST_FITTED:]:
+        for seen_a, seen_b in decision_sets(level, 0.025):
+            assert seen_a == {-1, 0, 1} and seen_b == {-1, 0, 1}, level
+    # a level next to a threshold loses a DAC level when its decision falls the other way
+    assert any(seen_b != {-1, 0, 1} for _, seen_b in decision_sets(0.5297, 0.03))

@@ -10,8 +10,16 @@ residue is the one of the architecture, with each term taken from the transistor
              then settling with tau, for half a period less dead_time
 
 Here A(level) is the OTA's open-loop gain at the level where the output ends, interpolated in dB between the
-`aol` lines of the parameter file. `model_bench.sv` converts a list of inputs, one conversion each, and
-`tests/cases/model_ideal.params` holds the ideal values that the sequencer's benches use.
+`aol` lines of the parameter file, and x is the array that holds. A's hold of the input sample (phase 1) uses
+ratio_in and offset_in in place of ratio_a and offset_a, since on the extracted core its error differs from that
+of A's later holds (see the fit below).
+
+`model_bench.sv` converts a list of inputs, one conversion each, and writes a line of code and input estimate in
+volts for each. The estimate is the architecture's r0 = Vref (d1/2 + d2/4 + ... + d9/512) + r9/512 from the
+model's own nine decisions and its own residue at the end of phase 9, so it resolves the transfer function well
+below one LSB, as the conversion benches' estimate does on the transistors. With the ideal values of
+`tests/cases/model_ideal.params`, which the sequencer's benches also use, the estimate equals the input within
+1 nV.
 
 ## Parameters and their block runs
 
@@ -23,9 +31,10 @@ folder, runs them side by side, and `scripts/model_params.py` turns their record
 | Parameter | Meaning | Block run and extraction |
 |---|---|---|
 | aol | open-loop gain at -0.6, 0 and +0.6 V of differential output | `benches/model_gain.sp`: static hold with array A, loop broken at the bus, gain at 1 Hz |
-| ratio_a, ratio_b | gain applied to the sample (2 when exact) | `benches/model_step.sp`: two conversions (-0.5526 and +0.5297 V) of the whole converter at 333 kS/s; least-squares fit of the model's own residue to the end value of every hold phase of that array |
+| ratio_a, ratio_b | gain applied to the sample (2 when exact) | `benches/model_step.sp`: four conversions (+0.2515, +0.5569, -0.097 and -0.536 V) of the whole converter at 333 kS/s; least-squares fit of the model's own residue to the end value of every hold phase of that array in the last three |
 | dac_a, dac_b | DAC level as a fraction of Vref | the same fit |
 | offset_a, offset_b | residue offset (V) | the same fit |
+| ratio_in, offset_in | gain and offset of A's hold of the input sample | the same fit of array A, on its phase 1 holds, with A's DAC level |
 | tau | closed-loop time constant | the same run; one exponential fitted to each hold's output once its error is below 30% of its peak, median over the holds with a step above 20 mV |
 | slew | slew rate (V/s, differential) | the same run; fastest 2 ns secant of the output from 5 ns into each hold, past the jump as the array's capacitors connect |
 | dead_time | half a period less the hold (P1 or P2 rising to its early edge falling) | the same run, mean over the holds |
@@ -35,11 +44,23 @@ folder, runs them side by side, and `scripts/model_params.py` turns their record
 | beta | feedback factor | held at 0.44, the arrays' design value |
 
 The fit of ratio, DAC and offset uses the measured tau, slew, dead time and gain, so incomplete settling is
-charged to settling and not to the array. Its largest misfit is printed as `fit_misfit_mv`. The memory term is
-held at zero because the previous output equals the sample in every phase but the first, so two conversions
-cannot tell it from the array's gain, and the residue bench shows no memory since the OTA's inputs are tied to VCM
-in the non-overlap gaps. The value of beta hardly matters with a loop gain of 7,000 or more, and the fitted ratio takes
-up any error in it.
+charged to settling and not to the array. Its largest misfit is printed as `fit_misfit_mv`. The first conversion
+after power-up is left out of the fit, and of tau, slew and dead time, because it follows the power-up state and
+not a previous conversion. The step inputs (`tests/cases/model_step_inputs.csv`) were chosen by working the ideal
+loop so that each of the three fitted conversions gives both arrays all three DAC levels, and still does when any
+decision within 25 mV of its threshold (or of B's upper trip point, 117 mV) falls the other way. Two of them start
+near full scale, so that A's later holds take samples up to 0.43 V and B's up to 0.51 V, and the three phase 1
+holds (-0.536, -0.097 and +0.5569 V) give one of each level of d1.
+
+A's hold of the input sample has its own ratio and offset because the transistors' phase 1 error does not follow
+A's later holds. In the tt run below it is -0.25 mV at mid-scale against +0.17 mV for A's other holds, and it
+weighs half of the input estimate. Fitted with A's terms alone, the model's phase 1 residue was 0.14 to 0.48 mV
+high on every one of the 16 inputs, and the model's estimate differed from the transistors' by up to 0.26 LSB.
+
+The memory term is held at zero because the previous output equals the sample in every phase but the first, so
+the fit cannot tell it from the array's gain, and the residue bench shows no memory since the OTA's inputs are
+tied to VCM in the non-overlap gaps. The value of beta hardly matters with a loop gain of 7,000 or more, and the
+fitted ratio takes up any error in it.
 
 ## Benches
 
@@ -56,11 +77,28 @@ The ramp runs at 333 kS/s only. The block runs at 41.7 kS/s would need eight tim
 the bias scales with the clock the slow speed settles through about as many time constants per phase, so the fast
 speed is the harder case for settling and the one that the agreement row compares.
 
-`agree` runs the same block runs and the fast conversion deck (`benches/conv_fast.sp`, the same circuit, input
-timing and solver settings) on the 16 fast DC inputs, as two runs of eight inputs that each start from power-up so
-that no run is long, then the model on the same inputs. It prints both code lists and `code_diff_lsb`, the
-largest difference. Its runs go one at a time (MODEL_RUN_JOBS sets more), since signoff counts a command bench as
-one core. Any failed simulation, measure or parse exits non-zero.
+`conv` is the conv_fast bench of the specification. It simulates the 16 fast DC inputs once on the transistors
+with the fast conversion deck (`benches/conv_fast.sp`, the same circuit, input timing and solver settings), as two
+runs of eight inputs that each start from power-up so that no run is long. It also runs the block runs, and then
+converts the same inputs through the model, once with the fitted `model.params` and once with the ideal file. It
+prints these figures besides the parameters:
+
+| Figure | Meaning |
+|---|---|
+| code_err_lsb | largest abs(code - ideal code) on the transistors |
+| transfer_err_lsb | largest abs(estimate - input) on the transistors, in LSB |
+| code_diff_lsb | largest difference between the model's and the transistors' codes |
+| fine_diff_lsb | largest difference between the model's and the transistors' input estimates, in LSB |
+| ideal_fine_diff_lsb | the same with the ideal parameter file, which shows what the fit adds |
+| misfit_mv | largest difference between the model's residue and the transistors' over every residue phase of the 16 conversions, the model starting each phase from the transistors' previous residue and decision |
+| fit_misfit_mv | the same on the step run's conversions that the fit used |
+
+Each input also gets a line with both codes and both estimates, and the CPU time of every simulation is printed.
+The transistors' residues are read 2 ns before the CLK edge that ends each phase, as the residue bench reads them,
+and their decisions from the latches. The 16 conversions are never seen by the fit, so `misfit_mv` and
+`fine_diff_lsb` test the model out of sample. fine_diff_lsb is held within 0.1 LSB. The simulations go one at a
+time (MODEL_RUN_JOBS sets more), since signoff counts a command bench as one core. Any failed simulation, measure
+or parse exits non-zero.
 
 `make model-sine MODEL_PARAMS=<run folder>/model.params` converts a coherent sine (4096 samples, 127 cycles,
 -0.1 dBFS) at both speeds, with the input-referred noise of the noise bench added as seeded Gaussian noise
@@ -71,6 +109,67 @@ figure.
 
 ## Runs
 
+### conv_fast at tt
+
+`signoff sim signoff/adc.toml conv_fast --corner tt` on the current tree, with MODEL_RUN_JOBS=2, on this machine
+while other simulations ran (load average 3 to 7). The transistor figures are from the extracted core, the model
+figures from the model with the parameters that the same run's block runs gave.
+
+| Figure | Value | Limit |
+|---|---|---|
+| code_err_lsb | 0 | 1 |
+| transfer_err_lsb | 0.350 (at -0.598 V) | 1 |
+| code_diff_lsb | 0 | 1 |
+| fine_diff_lsb | 0.053 | 0.1 |
+| ideal_fine_diff_lsb | 0.350 | |
+| misfit_mv | 0.295 | |
+| fit_misfit_mv | 0.123 | |
+| decisions_unlike_trips | 0 | |
+
+| Input (V) | Code, both | Transistor estimate error (LSB) | Model estimate error (LSB) |
+|---|---|---|---|
+| -0.598242 | 1 | -0.350 | -0.332 |
+| -0.374414 | 192 | -0.217 | -0.193 |
+| -0.300586 | 255 | -0.162 | -0.157 |
+| -0.299414 | 256 | -0.161 | -0.155 |
+| -0.150586 | 383 | -0.113 | -0.077 |
+| -0.149414 | 384 | -0.129 | -0.076 |
+| -0.074414 | 448 | -0.082 | -0.075 |
+| -0.000586 | 511 | -0.043 | -0.038 |
+| +0.000586 | 512 | -0.044 | -0.037 |
+| +0.075586 | 576 | -0.007 | +0.000 |
+| +0.149414 | 639 | +0.040 | +0.000 |
+| +0.150586 | 640 | +0.035 | +0.002 |
+| +0.299414 | 767 | +0.085 | +0.080 |
+| +0.300586 | 768 | +0.088 | +0.081 |
+| +0.375586 | 832 | +0.136 | +0.119 |
+| +0.598242 | 1022 | +0.273 | +0.256 |
+
+Every code is the ideal one on both. The largest differences are at the four inputs next to +/-Vref/4, where
+the transistors' A comparator decides 0 although the comparator bench puts its trip points at +142 and -144 mV,
+so the model's loop takes another decision path to the same code. Elsewhere the model and the transistors agree
+within 0.025 LSB. The fitted values were: aol 89.95 dB at 0 V and 89.41 dB at +/-0.6 V, tau 9.27 ns, slew
+22.6 V/us, dead time 7.80 ns, ratio_a / 2 - 1 +0.003%, dac_a - 1 +0.005%, offset_a +0.172 mV, ratio_b / 2 - 1
++0.032%, dac_b - 1 +0.014%, offset_b +0.169 mV, ratio_in / 2 - 1 +0.052%, offset_in -0.258 mV, and the comparator
+trip points and delay as in the table further below.
+
+| Simulation | CPU (s) |
+|---|---|
+| gain, three levels | 5.9 |
+| comparators | 16.8 |
+| step, four conversions, 14.5 us, gear | 314.6 |
+| conversion 1, eight inputs | 302.6 |
+| conversion 2, eight inputs | 311.2 |
+
+Three runs of the bench led to this fit. With A's terms alone and two fitted conversions (+0.496 and -0.392 V),
+fine_diff_lsb was 0.258 and misfit_mv 0.480. With ratio_in and offset_in and three fitted conversions (+0.496,
+-0.097 and -0.392 V) it was 0.092 and 0.389, the model's estimates now about 0.09 LSB less far from the line than
+the transistors' at both ends of the range, where the samples of every phase are near full scale. The inputs of
+the fit were then moved to +0.5569 and -0.536 V, which gave the figures above.
+
+### Earlier runs
+
+`agree` was the former name of the `conv` mode, which then had a transistor run of its own beside conv_fast.
 Every figure below is from the model with parameters from block runs on the extracted core (capacitance only),
 with the schematic comparators, thresholds, bias and phase generator, run by `signoff sim` on this machine with
 8 cores shared with other jobs (load average 3 to 6). CPU times are for that load, which stretches a run by
@@ -118,7 +217,7 @@ The comparator trip points are read at 2 mV steps, so they are good to about 1 m
 |---|---|
 | gain, three levels | 7 to 20 |
 | comparators | 18 to 20 |
-| step, two conversions, 8.5 us, gear | 144 to 209 |
+| step, then two conversions, 8.5 us, gear | 144 to 209 |
 | fast conversion deck inside agree, two runs of eight inputs | 270 to 414 each, 550 to 776 a corner |
 
 The step run is most of the block runs' cost. It reads each hold's end 2 ns before the early edge that ends it
@@ -134,11 +233,11 @@ kS/s (44.2 uW). With the tt parameters of its agree run it gives 60.2 dB, 9.70 b
 
 ## Open points
 
-- The model has no term of its own for the input hold (phase 1), whose error on the extracted core the other
-  phases do not share. Before the summing-plate switches were halved, the array fit left it about 0.9 mV low at
-  -0.55 V at ff_cold, and the model and the transistors then differed by 1 LSB on the inputs below -Vref/4. In
-  the CI run of commit fe609a6 they differ by 1 LSB at ff_cold on the centre of code 1022 (+0.598 V), where the
-  model gives 1023; the array fit's largest misfit is 0.61 mV there, against 0.26 to 0.35 mV at the other corners.
+- The input hold's own ratio and offset have been run at tt only. Before they were added, the CI run of commit
+  fe609a6 gave a 1 LSB code difference at ff_cold on the centre of code 1022 (+0.598 V), with the array fit's
+  largest misfit at 0.61 mV there against 0.26 to 0.35 mV at the other corners.
+- B's first hold (phase 2) also departs from B's later holds on the transistors, by up to 0.39 mV at -0.598 V in
+  the tt run. It weighs a quarter of the estimate and has no term of its own.
 - The model has one set of thresholds per comparator, from the comparator bench. In the step runs B's
   comparators do not always decide as those trip points say: at ss_cold B gives 0 for -0.224 V (trip point
   -0.147 V) and for +0.164 V (trip point +0.117 V), and at tt and ss_hot A gives 0 for +0.152 V (trip point

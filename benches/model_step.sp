@@ -6,9 +6,11 @@ vsup vdd 0 {vdd}
 .include $ROOT/benches/harness.inc
 .include $ROOT/circuits/adc_core.sp
 
-* Gear without device bypass, as the residue deck runs. With the hold ends read 2 ns before the early edge, the
+* Gear with device bypass, as the residue deck runs. With the hold ends read 2 ns before the early edge, the
 * fitted ratio, DAC and offset of both arrays at ss_cold agree within 0.004% and 4 uV between this deck and the
-* same with the truncation test at 1 (its tightest); trap with bypass moved them by up to 0.009%.
+* same with the truncation test at 1 (its tightest); trap with bypass moved them by up to 0.009%. Bypass alone
+* moved them by up to 0.002% and 6 uV at tt, for a third less CPU. A 10 ns step read tau 3% short.
+.option bypass=1
 
 .control
 set num_threads=1

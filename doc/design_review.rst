@@ -220,3 +220,116 @@ design, and its result, with the bench named and whether the figure is from the 
      - residue bench per-phase errors on the extracted core; a copy with 1 Ohm input sources
      - run: extracted residue 0.066% (tt), 0.049% (ss_cold), 0.101% (ff_cold), against 0.081, 0.056 and 0.132%
        before (`signoff sim ... residue --samples 0`)
+
+A reading of the built converter (circuits and benches, the drawn core and its extracted netlist, the model, the
+sequencer and the flow) against the waveforms and netlists of a clean-clone run found rows 25 to 37.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 20 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Run
+   * - 25
+     - Each summing node couples 0.43 fF to the opposite output and 0.13 fF to its own in the drawn OTA, so each
+       side's C1 loses 0.30 fF, a gain error of 0.074% of each output step, largest in phase 1.
+     - risks residue
+     - Tracks ordered so that no stub of the storage switches crosses a summing-node track; the coupling script
+       prints each summing node's coupling to its own output less that to the opposite one.
+     - coupling figures from the extracted netlist; residue on the extracted core
+     - open: the core is still the one drawn before this reading
+   * - 26
+     - The storage nodes couple 1.1 fF to their outputs, six times the 0.18 fF that row 12 allows on 0.6 pF, and
+       core_gain reads 85.7 dB extracted against 88.4 dB on the schematic at tt.
+     - margin of core_gain and residue
+     - Storage nets moved away from the output tracks and shielded by VSS.
+     - the same coupling figures; core_gain extracted within 1 dB of the schematic
+     - open, with row 25
+   * - 27
+     - No guard ring is drawn, and one VSS serves the input and nulling pairs, the tail, the storage capacitors
+       and the 41 standard cells of the drivers.
+     - a real part's noise and offset
+     - p+ rings on VSS around the pairs and the storage capacitors, the cells' ground and supply on pins of their
+       own, an n-well guard between the driver rows and the analog rows.
+     - LVS with the new pins; the layout picture
+     - open, with row 25
+   * - 28
+     - layout/ has grown to a channel router, a cell placer, a pin finder and a track packer, and row 25 came out
+       of the router's track order rather than a decision.
+     - the drawing is not the short fixed-coordinate script that the plan asks for
+     - One primitive module and fixed coordinates for every row, track and cell.
+     - the script's length and a reading of it
+     - open, with row 25
+   * - 29
+     - Every conversion input sits at a code centre, so up to 0.5 LSB of transfer error moves no code, and the
+       solver shortcuts were taken because no code moved.
+     - rows that could not see what they guard
+     - Each conversion bench prints transfer_err_lsb from the loop's decisions and its last residue, r0 = Vref
+       sum d_k 2^-k + r9/512, with own rows at the conversion limits; the inputs alternate ends of the range; every
+       shortcut is run both ways against that figure.
+     - conv_fast_fine, conv_slow_fine and their typical rows; tests of the estimate in tests/test_adcmeas.py
+     - run: see the README's results table for every corner; at tt the 16 fast inputs lie on a line from -0.350 to
+       +0.274 LSB within 0.026 LSB, and inputs of nearly equal level read alike whatever came before them
+       (`signoff sim signoff/adc.toml convert --corner tt`, extracted)
+   * - 30
+     - The model's code agreement cannot fail for a bad model: at code centres a DAC 0.5% short still agrees
+       within one code, and an ideal parameter file agrees as well as the fitted one.
+     - the model row guarded nothing
+     - The model gives the same transfer estimate from its own decisions and residue; fine_diff_lsb holds it
+       within 0.1 LSB of the transistors', with ideal_fine_diff_lsb printed beside.
+     - model_fine row; a test in which a DAC 0.5% short fails the fine difference
+     - run: see the README's results table
+   * - 31
+     - The comparators decide in the loop up to 77 mV from their block-run trip points, and B's upper one trips
+       33 mV below its tap at every corner.
+     - risks conversion under mismatch
+     - Cause found and mended; in-loop trip points measured by one of the model's block runs and held within
+       15 mV of their taps.
+     - th_loop_err_mv at every corner
+     - open
+   * - 32
+     - The model's fit could not tell array B's DAC error from an offset that settled between its two fitted
+       conversions, the first of which came straight after power-up.
+     - model parameters off by their own size
+     - The fit uses conversions after the first, whose inputs give each array -1, 0 and +1 in every conversion;
+       its misfit on the 16 conversions of conv_fast, which it is not fitted on, is printed.
+     - misfit_mv and fit_misfit_mv of conv_fast
+     - run: see the README's results table
+   * - 33
+     - The wake bench counted a code within 2 LSB as correct at every corner, tt included.
+     - wake measured against a looser code than the specification's
+     - The corner's own limit (1 LSB at tt, 2 LSB elsewhere), and the first conversion's transfer error printed.
+     - wake row; a test of the tolerance at tt and at ss_cold on one record
+     - run: see the README's results table
+   * - 34
+     - The power rows count the transistors with the sequencer as RTL, and with the flow's 15.4 uW the macro
+       draws about 291 uW against 300 uW.
+     - the thinnest margin, hidden
+     - The power bench simulates the routed sequencer as transistors.
+     - power_fast and power_slow with the sequencer counted
+     - open
+   * - 35
+     - The input-select latches are closed at the stability bench's operating point, so their state is whatever
+       the solver found.
+     - margins possibly read on a wrong load
+     - The state set and printed for each configuration.
+     - the stability bench's own print
+     - open
+   * - 36
+     - The loop wires (OAP to OUTP, OAN to OUTN, CMD to CMG) are joined only in the top netlist.
+     - missing parasitics on the outputs
+     - Drawn inside the core.
+     - LVS and the extracted netlist
+     - open, with row 25
+   * - 37
+     - A whole run cost 193 CPU-minutes of ngspice on 8 cores and 133 minutes of CI on 2 cores, and conv_fast
+       and agree simulated the same 16 inputs at every corner.
+     - CI cannot land on a 2-core machine
+     - One simulation of the 16 inputs gives the code error, the transfer error and the model's agreement; the
+       residue deck takes device bypass; every shortcut is checked against the transfer error.
+     - the CPU that CI prints per bench
+     - run: see the README's simulation cost

@@ -366,6 +366,16 @@ Hold ends read at a switching instant
   offsets within 7 uV, the fit's worst misfit 0.24 to 0.26 mV instead of 0.22 to 0.61 mV, and the model's INL 0.13
   to 0.17 LSB.
 
+Input hold fitted with the later holds
+  Compared on the transfer estimate of the 16 fast inputs (conv_fast at tt, extracted core), the model with one set
+  of terms for array A missed the transistors by 0.258 LSB, and its residues missed theirs by up to 0.48 mV on
+  conversions it was not fitted on. Phase 1, A's hold of the input sample, carries an error of its own on the
+  transistors (about -0.25 mV at mid-scale and +0.2 mV at +0.55 V) while A's later holds sit at +0.1 to +0.35 mV,
+  and phase 1 carries half the weight of the estimate. The model now gives the input hold its own ratio and offset
+  (ratio_in, offset_in), fitted on conversions after the first whose inputs reach near both ends of the range:
+  0.053 LSB and a misfit of 0.30 mV at tt. B's first hold also drifts from its later ones by up to 0.39 mV at
+  -0.598 V and has no term of its own.
+
 Simulation cost
 ---------------
 
@@ -772,3 +782,73 @@ Not taken
   44 uA of reference current. Trap for the residue deck (276 s against 295 s) moved one phase by 0.0147%.
   The power-down deck was left as it is: its supply current still falls at the end of its window (15.7 nA from
   14 to 16 us, 11.8 nA from 24 to 26 us, tt), so a shorter window would read higher.
+
+Fifth attempt: every shortcut against the transfer error
+  The shortcuts above were taken because no code moved, and a code at a code centre hides up to half an LSB. Each
+  was therefore run both ways again on the extracted core at tt and ss_cold, one setting removed at a time from the
+  deck as it stands, and compared on the transfer error of every conversion (the estimate from the loop's
+  decisions and its last residue). The runs ran 16 to 30 at a time on the 8 cores, so their CPU does not compare;
+  the timepoints do. Every input converted to the same code in every run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 14 12 36
+
+   * - Run, against the deck as it stands
+     - Corner
+     - Points
+     - Largest move of a conversion's transfer error
+   * - conv_fast as it stands: trap, bypass, xtrtol=28, 10 ns
+     - tt and ss_cold
+     - 30,724 and 30,909
+     - (worst transfer error 0.350 and 0.317 LSB)
+   * - gear without bypass
+     - tt and ss_cold
+     - 46,223 and 46,252
+     - 0.014 and 0.014 LSB
+   * - xtrtol=1
+     - tt and ss_cold
+     - 113,225 and 117,147
+     - 0.011 and 0.025 LSB
+   * - 2 ns maximum step
+     - tt and ss_cold
+     - 48,347 and 48,316
+     - 0.011 and 0.008 LSB
+   * - conv_slow as it stands: trap, bypass, xtrtol=28, 40 ns
+     - tt and ss_cold
+     - 18,442 and 18,706
+     - (worst transfer error 0.222 and 0.205 LSB)
+   * - gear without bypass
+     - tt and ss_cold
+     - 26,284 and 26,397
+     - 0.023 and 0.015 LSB
+   * - xtrtol=1
+     - tt and ss_cold
+     - 59,845 and 62,342
+     - 0.007 and 0.022 LSB
+   * - 10 ns maximum step
+     - tt and ss_cold
+     - 33,223 and 33,408
+     - 0.011 and 0.005 LSB
+   * - residue, gear, xtrtol=28, 10 ns, with trap and bypass
+     - tt and ss_cold
+     - 8,456 and 8,424 (12,704 and 12,579)
+     - phase 3 of the first conversion 0.0081 and 0.0061% off, not taken
+   * - residue with bypass, gear kept
+     - tt and ss_cold
+     - 12,698 and 12,583
+     - every phase within 0.0011 and 0.0007%, taken
+   * - model step run with bypass, and with bypass and a 10 ns step
+     - tt
+     - 17,977 and 13,017 (17,976)
+     - fitted ratios and DAC levels within 0.002%, offsets within 6 uV; 208 and 175 s of CPU against 311 s side
+       by side; bypass taken, the 10 ns step not, since it read tau 3% short
+
+Every shortcut moves the transfer error by 0.025 LSB at most, within the 0.05 LSB allowed, so all are kept. The
+wake, ramp and power decks carry the conv_fast settings and were not run both ways again.
+
+Transfer error at the slow speed
+  conv_slow's transfer error at tt is not a line in the input: -0.072 LSB at -0.598 V, -0.222 LSB at -0.301 V and
+  -0.128 LSB at +0.598 V. It is set by phase 1, the hold of the input sample, which reads -0.19 to -0.56 mV of
+  error at the slow speed against about -0.25 mV at the fast one (the same run, extracted). The figure is within
+  a quarter of its limit; the cause is still open, with the phase 1 error of the fast speed (Drawn core, above).

@@ -88,6 +88,14 @@ B's upper trip point 33 mV low (open)
   ss_cold, A decided 0 for +0.152 V at tt and ss_hot). The redundancy absorbs every such error within Vref/4,
   so no code moves, but the margin is smaller than the comparator bench suggests.
 
+  With the fast inputs alternating between the ends of the range, conv_fast at ss_cold (extracted core) now shows a
+  case that spends the whole redundancy. In the first conversion after power-up of its second run, -0.1506 V gave
+  d1 = 0 (A's lower trip point lies at -142 mV in the block run) and then d2 = 0 for r1 = -0.301 V, where B's lower
+  trip point lies at -147 mV. The residues left the range (r9 = -0.94 V) and the code came out 384 for 383, within
+  the 2 LSB of the corner. The same inputs near +/-Vref/4 also make the model, which takes the block-run trip points,
+  follow another decision path to the same code, so its transfer estimate differs from the transistors' by 0.12
+  LSB there (model_fine, pending). The cause is still open.
+
 Clock phases
 ------------
 

@@ -374,6 +374,14 @@ Hold ends read at a switching instant
   offsets within 7 uV, the fit's worst misfit 0.24 to 0.26 mV instead of 0.22 to 0.61 mV, and the model's INL 0.13
   to 0.17 LSB.
 
+Planted bias fault no longer caught
+  The model's planted fault, the bias resistor drawn twice as long, stopped moving inl_model once the fit left
+  out the first conversion after power-up: 0.065 LSB at ss_cold and 0.067 LSB at ss_hot in the CI run of commit
+  98cd796. At 37% of its current the OTA still settles within each phase (tau 30 ns at ss_cold); the 4 to 5% array
+  errors that the fault used to give came from the first conversion's slow start. The fault is now the speed
+  select's gates swapped, which runs the OTA at one-eighth bias at 333 kS/s (INL 17 and 22 LSB). A resistor 2.5
+  times as long gave 0.42 LSB at ss_cold, and three times as long left the step run with too few conversions to fit.
+
 Input hold fitted with the later holds
   Compared on the transfer estimate of the 16 fast inputs (conv_fast at tt, extracted core), the model with one set
   of terms for array A missed the transistors by 0.258 LSB, and its residues missed theirs by up to 0.48 mV on

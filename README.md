@@ -34,25 +34,34 @@ The core (the OTA and both arrays with their switches and drivers) is drawn by `
 in `signoff/core.toml`, and every converter bench of `signoff/adc.toml` simulates its extracted netlist (capacitance
 only); the comparators, thresholds, bias and phase generator stay schematics, and the sequencer runs as RTL in
 Icarus inside ngspice. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and
-ff_cold (1.98 V, -40 C). The table gives every row of the specification from the CI run of commit fe609a6 on a
-clean clone (`.ci/run` held to two cores), which ended SIGNOFF PASS for `signoff/adc.toml` and SIGNOFF PASS
-for `signoff/core.toml`. signoff's own table labels every row of the models configuration "met on the schematic",
-although the core in those benches is the extracted one.
+ff_cold (1.98 V, -40 C). The table gives every row of the specification, and the project's own rows, from the CI
+run of commit FINALRUN on a clean clone (`.ci/run` on all eight cores of this machine). signoff's own table labels
+every row of the models configuration "met on the schematic", although the core in those benches is the extracted
+one.
+
+Every conversion input sits at a code centre, where up to half an LSB of transfer error moves no code. The
+conversion benches therefore also print the transfer error, the input that the loop's own decisions and its last
+residue stand for, r0 = Vref (d1/2 + d2/4 + ... + d9/512) + r9/512, less the applied input. It resolves about a
+thousandth of an LSB, and its rows (conv_fast_fine, conv_slow_fine) hold it to the conversion limits. The inputs
+alternate between the ends of the range, so that a memory from one conversion to the next would show.
 
 | Row | Limit | Worst (corner) | tt | Source |
 |---|---|---|---|---|
-| conv_fast_tt, conv_fast: code error, 16 DC inputs, 333 kS/s | 1 LSB at tt, 2 LSB | 0 LSB | 0 LSB | extracted, conv_fast |
+| conv_fast_tt, conv_fast: code error, 16 DC inputs, 333 kS/s | 1 LSB at tt, 2 LSB | 1 LSB (ss_cold, 384 for 383 at -0.1506 V), 0 at the others | 0 LSB | extracted, conv_fast |
+| conv_fast_fine_tt, conv_fast_fine: transfer error, the same conversions | 1 LSB at tt, 2 LSB | 0.432 LSB (ff_cold) | 0.350 LSB | extracted, conv_fast |
 | conv_slow_tt, conv_slow: code error, 8 DC inputs, 41.7 kS/s | 1 LSB at tt, 2 LSB | 0 LSB | 0 LSB | extracted, conv_slow |
+| conv_slow_fine_tt, conv_slow_fine: transfer error, the same conversions | 1 LSB at tt, 2 LSB | 0.378 LSB (ff_cold) | 0.222 LSB | extracted, conv_slow |
 | residue: residue error at the end of each phase | 0.15% | 0.097% (ff_cold) | 0.066% | extracted, residue |
 | residue_mismatch: the same, 8 fixed-seed samples at tt | 0.15% | 0.105% (sample 8) | 0.066 to 0.105% | extracted, residue |
 | pm_diff: differential loop phase margin, both speeds | 60 deg | 81.3 deg (ss_cold, FAST = 1) | 86.1 deg | extracted core with the bias block, stability, opened at the core's pins in both hold configurations and auto-zero |
 | pm_cm: common-mode loop phase margin, both speeds | 60 deg | 87.8 deg (ff_cold, FAST = 0) | 87.9 deg | the same |
 | startup: reference current 2 us after a supply ramp or enable | 95 to 105% | 100.0% | 100.0% | schematic bias, startup |
 | power_fast, power_slow: supply power at mid-scale | 300 and 75 uW | 275.5 and 44.2 uW | the same | extracted, power, tt |
-| wake: enable to the first correct code, worst EN phase | 5 us | 4.59 us (ss_cold) | 4.38 us | extracted, wake |
+| wake: enable to the first code within the corner's limit, worst EN phase | 5 us | 4.59 us (ss_cold) | 4.38 us | extracted, wake; the first conversion's transfer error 0.095 to 0.270 LSB |
 | ramp_conv: code error after a 10 us supply ramp with EN high | 1 LSB | 0 LSB | 0 LSB | extracted, ramp, tt and ss_cold |
-| inl_model: INL over a full ramp | 1 LSB | 0.22 LSB (ss_hot), DNL 0.19 LSB | not run | model, model_ramp, ss_hot and ss_cold (0.15 LSB) |
-| model_agree: model codes against transistor codes | 1 LSB | 1 LSB (ff_cold: 1023 against 1022 at +0.598 V), 0 LSB at the others | 0 LSB | model and extracted, agree |
+| inl_model: INL over a full ramp | 1 LSB | 0.120 LSB (ss_cold), DNL 0.063 LSB | not run | model, model_ramp, ss_hot (0.050 LSB) and ss_cold |
+| model_agree: model codes against transistor codes | 1 LSB | 1 LSB (ss_cold, at -0.1506 V), 0 LSB at the others | 0 LSB | model and extracted, conv_fast |
+| model_fine: model's transfer estimate against the transistors' | 0.1 LSB | 0.119 LSB (ss_cold), not met, pending | 0.053 LSB | model and extracted, conv_fast; 0.031 ss_hot, 0.055 ff_cold |
 | sequencer_bench, sequencer_reset | 0 and 0 | 0 failures in 2,098 codes, 0 unknown outputs | | Icarus, sequencer |
 | flow_setup_slow, flow_hold_slow | 0 ns | 2.608 and 0.768 ns | | OpenROAD flow of the sequencer |
 | flow_setup_fast, flow_hold_fast | 0 ns | 4.356 and 0.205 ns | | the same |
@@ -62,12 +71,22 @@ although the core in those benches is the extracted one.
 | core_area (stretch): drawn core | none | 69,744 um2 (OTA 15,456, each array 9,052) | | LVS of signoff/core.toml |
 | core_gain: OTA open-loop gain at +/-0.6 V output, in a hold | 71 dB | 82.1 dB (ss_cold) | 85.7 dB | extracted core, signoff/core.toml |
 
+Two figures come from the comparators' decisions in the running loop, which lie away from their block-run trip
+points (design review row 31, still open). At ss_cold, in the first conversion after power-up of conv_fast's second
+run, -0.1506 V gave d1 = 0 and then d2 = 0 for a residue of -0.301 V, where B's lower trip point lies at -147 mV;
+the residues left the range and the code came out 384 for 383, within the corner's 2 LSB. Near +/-Vref/4 the model,
+which takes the block-run trip points, follows another decision path to the same code, and its transfer estimate
+then differs from the transistors' by up to 0.119 LSB at ss_cold, over model_fine's 0.1 LSB (0.053 LSB at tt). An
+ideal parameter file would differ by the transistors' whole transfer error (0.27 to 0.43 LSB), so the row tells a
+fitted model from none at every corner. The model's residues miss the transistors' by 0.12 to 0.36 mV (misfit_mv)
+on the 16 conversions it is not fitted on, and by 1.07 mV at ss_cold, where the conversion above leaves the range.
+
 The sequencer's flow adds 15.4 uW at typical (OpenROAD's estimate from the routed block with the port
 activity of eight conversions), so the macro draws about 291 uW at 333 kS/s; the power rows above
 count the transistors only, since the sequencer runs as RTL in the converter benches. The model's coherent sine
 (`make model-sine`, an estimate from the model with the .noise figure added as seeded noise) gives SNDR 60.2 dB and
-ENOB 9.70 with the tt parameters of the agree run of the CI run of commit fe609a6, a figure of merit of about 1.0 pJ
-per conversion step at 333 kS/s.
+ENOB 9.70 with the model and tt parameters of the CI run of commit fe609a6, before the input hold had terms of
+its own, a figure of merit of about 1.0 pJ per conversion step at 333 kS/s.
 
 Other runs, each named, on this machine:
 
@@ -98,55 +117,44 @@ The picture is made by `make layout-png` from `build/gds/core.gds`, and the data
 
 ### Simulation cost
 
-The aim is 160 CPU-minutes of ngspice for a whole `signoff run` on an idle machine, with no run over 10, so that a
-2-core machine finishes CI within 120 minutes. It is not met. The CI run above was made on this machine with
-`.ci/run` held to two of its eight cores (`taskset -c 0,1`, so signoff saw two cores and ran two benches at a
-time), with no other simulation running: it took 133 minutes of wall time, of which `signoff run
-signoff/adc.toml` took 131, and about 255 CPU-minutes in all its child processes. The ngspice runs alone sum to
-about 248 CPU-minutes (the analysis time in each run's log, and the CPU that the model's commands print):
+The aim is about 150 CPU-minutes of ngspice for a whole `signoff run` on an idle machine, with no run over 10, so
+that `.ci/run` on a 2-core machine finishes within 100 minutes of CI's 120. In the CI run of commit FINALRUN on all
+eight cores, with nothing else running, `signoff run signoff/adc.toml` took WALLADC minutes of wall time and the
+whole `.ci/run` WALLCI; the ngspice runs add up to 142 CPU-minutes (the analysis time in each run's log), and every
+child process of `.ci/run` to 150. The longest ngspice run took 305 s (conv_slow at tt). The 2-core run of `.ci/run`
+(`taskset -c 0,1`) is TWOCORE.
 
 | Bench | Runs | CPU (s) | Longest run (s) |
 |---|---|---|---|
-| residue | 4 corners and 8 samples | 4,253 | 413 |
-| agree | 4 corners: gain, comparators, step and two conversion halves | 3,514 | 414 |
-| conv_fast | 4 corners | 2,597 | 683 |
-| conv_slow | 4 corners | 1,337 | 429 |
-| wake | 4 corners | 867 | 240 |
-| model_ramp | 2 corners: gain, comparators, step | 543 | 227 |
-| stability | 4 corners, 2 speeds | 517 | 92 |
-| fault bias_resistor_long (model_ramp again) | 2 corners | 382 | 158 |
-| ramp, power, powerdown | tt and ss_cold, 2 speeds, tt | 784 | 169 |
-| startup (and its fault), noise | | 60 | 4 |
+| conv_fast | 4 corners: gain, comparators and step block runs, two conversion runs of eight inputs | 2,849 | 289 |
+| residue | 4 corners and 8 samples | 2,039 | 193 |
+| conv_slow | 4 corners | 1,113 | 305 |
+| wake | 4 corners | 576 | 167 |
+| model_ramp | 2 corners: gain, comparators, step | 450 | 202 |
+| fault bias_speed_select_swapped (model_ramp again) | 2 corners | FAULTCPU | FAULTMAX |
+| stability | 4 corners, 2 speeds | 390 | 66 |
+| ramp, power, powerdown | tt and ss_cold, 2 speeds, tt | 652 | 142 |
+| startup (and its fault), noise | | 50 | 3 |
 
-The four conv_fast runs (617 to 683 s) are the only ones over 10 CPU-minutes. The same CPU figures vary by 10 to
-40% from run to run on this machine with what runs beside them: the same decks on all eight cores, eight benches
-at a time and agree's runs three at a time, gave 265 CPU-minutes, with residue at 3,181 s and ramp at 857 s, and the CI run of commit f64d092 on all eight
-cores, agree's runs one at a time, gave 203 CPU-minutes of ngspice and took 35 minutes of wall time, every figure
-as above. `minutes` still raises the limits of
-the long benches so that a loaded machine does not void them. Four attempts are recorded in doc/failures.rst
-(Simulation cost):
+The CI run of commit fe609a6 on two cores had taken 133 minutes with about 248 CPU-minutes of ngspice. Most of the
+saving is the agreement bench, which simulated the 16 fast inputs a second time at every corner and is gone now
+that conv_fast gives both figures from one simulation. The residue deck and the model's step run now take device
+bypass, which left every residue phase within 0.0011% of gear without it (tt and ss_cold) and the fitted ratios
+within 0.002%. The step run grew from two conversions to four, since the fit now leaves out the first conversion
+after power-up. The same decks' CPU varies by 10 to 40% with what runs beside them, so only figures from one run
+compare.
 
-1. Solver settings and deck lengths (trap with device bypass, a longer maximum step between edges, each deck
-   stopped just past its last VALID), each checked code by code or figure by figure at tt and ss_cold: taken, about
-   a third less CPU on the first cut.
-2. reltol 2e-4 on top of them: it moved the code of -0.000586 V from 511 to 512 at ss_cold, so it was not taken;
-   reltol 1e-3 and trap with reltol 3e-4 had already moved codes.
-3. A looser truncation test (xtrtol 14) and a 25 ns maximum step in the wake deck: not taken then, the first for
-   loosening the same test as reltol, the second because it spread RDY's time by 24 ns.
-4. The truncation test loosened apart from the Newton tolerance: xtrtol 28 with reltol kept at 1e-4, checked phase
-   by phase against xtrtol 1 on the extracted core (within 0.005% on the residue deck, 0.1 mV at the first input sample of a conversion
-   deck, every code unchanged); a 10 ns maximum step in the residue and ramp decks; 10 us of power-down before the
-   wake deck's EN instead of 100 (the operating point with EN low is already the state after a long power-down; the
-   figure is the same at every corner); the power average over one conversion; agree's transistor conversion in two
-   runs of eight inputs. Taken: the whole run went from about 418 to about 248 CPU-minutes of ngspice, and CI on
-   two cores from an estimated 3.5 hours to 133 minutes. xtrtol 50 broke the trap decks.
+Every solver shortcut (trap with bypass, xtrtol 28, the 10 ns step of the conversion decks and the 40 ns step of
+conv_slow) was run both ways at tt and ss_cold, one at a time, on the transfer error of every conversion: none
+moved it by more than 0.025 LSB, against the 0.05 LSB that a shortcut may move it, and no code moved. Trap with
+bypass on the residue deck moved phase 3 by 0.008% and was not taken. The attempts and their figures are in
+doc/failures.rst (Simulation cost).
 
 The rest of the cost is the circuit: about 800 transistors, 450 of them in the standard cells of the switch drivers
 and the phase generator, evaluated at every timepoint. After each CLK edge, logic nodes (the inverters that read
 the phase generator's RC delays, the comparator clock's delay cells, the input-select latch) hold the step near 40
 ps for about 12 ns, and the 3,300 extracted capacitors make each point about 1.5 times dearer than on the
-schematic. Each of the eight 16-input conversions that the specification asks for (conv_fast and agree at four
-corners) costs 9 to 13 CPU-minutes.
+schematic.
 
 ## Pins
 
@@ -168,11 +176,11 @@ d_cosim, Icarus Verilog, Python 3 with numpy, scipy and pytest, KLayout's Python
 with `$PYTHON_EXE`, or `python3` when that is not set), and OpenROAD with the kit's stock flow scripts in
 `$FLOW_HOME` and Yosys for the sequencer's flow. `signoff` judges every row of the
 specification over the corners; only a run whose last line is SIGNOFF PASS is signed off. A row that is not met
-or not built is listed in `signoff/pending` with its reason, and the run then ends SIGNOFF OPEN; the list is
-empty now. Install the Python packages with `python3 -m pip install numpy scipy pytest` (and matplotlib for the
+or not built is listed in `signoff/pending` with its reason, and the run then ends SIGNOFF OPEN; the list holds model_fine, whose ss_cold figure is 0.119 LSB against 0.1. Install the Python packages with `python3 -m pip install numpy scipy pytest` (and matplotlib for the
 plots).
 
-Convert the 16 fast inputs at typical and print the codes:
+Convert the 16 fast inputs at typical and print each input with its code and its transfer estimate (the input
+that the loop's decisions and its last residue stand for):
 
     make convert
 

@@ -186,6 +186,14 @@ about 1.5 to 2 times against an idle core.
 | fault bias_resistor_long, model_ramp | ss_cold | INL 14.7 LSB (tau 29.6 ns, slew 18.1 V/us, ratio_a -4.6%) | must fail |
 | fault bias_resistor_long, model_ramp | ss_hot | INL 1.7 LSB (tau 28.9 ns, slew 14.6 V/us) | must fail |
 
+The model's planted fault was the bias resistor drawn twice as long until the fit left out the first conversion
+after power-up. With that fit, and the input hold's own terms, the same fault gives INL 0.065 LSB at ss_cold and
+0.067 LSB at ss_hot (CI run of commit 98cd796), since at 37% of its current the OTA still settles within each
+phase; the large array errors it used to give came from the first conversion's slow start. The planted fault is
+now the speed select's gates swapped (tests/faults/bias_speed_select_swapped.patch), which runs the OTA at its
+one-eighth bias at 333 kS/s: tau 80 ns at both slow corners and INL 17.0 LSB at ss_hot and 22.0 LSB at ss_cold
+(`signoff sim signoff/adc.toml model_ramp --corner ss_hot,ss_cold` on a copy with the patch applied).
+
 These runs were made before the summing-plate switches were halved, and before the array fit read each hold's
 end 2 ns before its early edge. The CI run of commit fe609a6 (`.ci/run` on a clean clone, held to two cores), on
 the current core and with that read, gave INL 0.15 LSB and DNL 0.06 LSB at ss_cold, INL 0.22 LSB and DNL 0.19 LSB

@@ -95,7 +95,10 @@ resets the sequencer at once, so a conversion that EN interrupts gives no VALID.
 Performance
 -----------
 
-Every row of the specification, from the CI run of commit fe609a6 (`.ci/run` on a clean clone, held to two cores).
+Every row of the specification, and the project's own rows on the transfer error, from the CI run of commit
+FINALRUN (`.ci/run` on a clean clone, eight cores). The transfer error is the input that the loop's decisions and
+its last residue stand for, less the applied input; it sees the fractions of an LSB that a code read at a code
+centre hides.
 "Extracted" means the converter benches with the drawn core extracted and the other blocks as schematics; "model"
 means the real-number model with parameters from block runs on the extracted core at the same corner.
 
@@ -110,13 +113,23 @@ means the real-number model with parameters from block runs on the extracted cor
      - Source
    * - Code error, 16 DC inputs, 333 kS/s
      - 1 LSB at tt, 2 LSB
+     - 1 LSB (ss_cold)
      - 0 LSB
-     - 0 LSB
+     - extracted, conv_fast, four corners
+   * - Transfer error, the same conversions
+     - 1 LSB at tt, 2 LSB
+     - 0.432 LSB (ff_cold)
+     - 0.350 LSB
      - extracted, conv_fast, four corners
    * - Code error, 8 DC inputs, 41.7 kS/s
      - 1 LSB at tt, 2 LSB
      - 0 LSB
      - 0 LSB
+     - extracted, conv_slow, four corners
+   * - Transfer error, the same conversions
+     - 1 LSB at tt, 2 LSB
+     - 0.378 LSB (ff_cold)
+     - 0.222 LSB
      - extracted, conv_slow, four corners
    * - Residue error at the end of each phase
      - 0.15%
@@ -153,11 +166,11 @@ means the real-number model with parameters from block runs on the extracted cor
      - 44.2 uW
      - 44.2 uW
      - extracted, power, tt
-   * - Enable to the first correct code, worst EN phase
+   * - Enable to the first code within the corner's limit, worst EN phase
      - 5 us
      - 4.59 us (ss_cold)
      - 4.38 us
-     - extracted, wake, four corners
+     - extracted, wake, four corners; first conversion's transfer error 0.095 to 0.270 LSB
    * - Code error after a 10 us supply ramp with EN high
      - 1 LSB
      - 0 LSB
@@ -165,14 +178,19 @@ means the real-number model with parameters from block runs on the extracted cor
      - extracted, ramp, tt and ss_cold
    * - INL over a full ramp
      - 1 LSB
-     - 0.22 LSB (ss_hot)
+     - 0.120 LSB (ss_cold)
      - not run
-     - model, model_ramp, ss_hot and ss_cold (0.15 LSB); DNL 0.19 LSB worst
+     - model, model_ramp, ss_hot (0.050 LSB) and ss_cold; DNL 0.063 LSB worst
    * - Model codes against transistor codes, 16 DC inputs
      - 1 LSB
-     - 1 LSB (ff_cold)
+     - 1 LSB (ss_cold)
      - 0 LSB
-     - model and extracted, agree, four corners; 0 LSB at tt, ss_hot and ss_cold
+     - model and extracted, conv_fast, four corners; 0 LSB at tt, ss_hot and ff_cold
+   * - Model transfer estimate against the transistors'
+     - 0.1 LSB
+     - 0.119 LSB (ss_cold), not met
+     - 0.053 LSB
+     - model and extracted, conv_fast, four corners; 0.031 (ss_hot) and 0.055 LSB (ff_cold)
    * - Sequencer testbench failures
      - 0
      - 0
@@ -219,10 +237,12 @@ Linearity
 
 The converter's INL and DNL come from the real-number model over a full ramp (16 inputs per code), with its
 parameters from block runs on the extracted core at the same corner. INL is taken against the straight line through
-the first and last code transitions. On the 16 DC inputs at 333 kS/s the model and the transistors give
-the same codes at tt, ss_hot and ss_cold; at ff_cold the model gives 1023 for the centre of code 1022 (+0.598 V),
-where the transistors give 1022 (agree row, 1 LSB). The model has no term of its own for the hold of the input
-sample, which carries the largest residue error on the extracted core.
+the first and last code transitions. The hold of the input sample, which carries the largest residue error on the
+extracted core, has a ratio and offset of its own in the model. On the 16 DC inputs at 333 kS/s the model's
+transfer estimate lies within 0.055 LSB of the transistors' at tt, ss_hot and ff_cold, and within 0.119 LSB at
+ss_cold, where the comparators' decisions in the loop near +/-Vref/4 differ from the trip points that the model
+takes from its block run; an ideal model would differ by the transistors' whole transfer error, 0.27 to 0.43 LSB.
+The plot is from the CI run of commit fe609a6, before the input hold had terms of its own.
 
 .. image:: inl_dnl.png
 
@@ -269,7 +289,8 @@ Power
    * - Reference current from VREFP
      - 6.09 uA
      -
-     - extracted, conv_fast bench, tt, mean over the conversions from the second VALID to the sixteenth
+     - extracted, conv_fast deck (`make convert`) in the CI run of commit fe609a6, tt, mean over the conversions
+       from the second VALID to the sixteenth
    * - Charge from VREFP a conversion
      - 18.3 pC
      -
@@ -284,7 +305,7 @@ Noise
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise figure is an
 estimate from .noise on the schematic OTA: the OTA and switch noise of one hold phase, referred to the input through the gain of two
 per phase, and the sampled kT/C of the input capacitors. It gives 0.179 LSB rms at worst (ss_hot), against 0.35 LSB. With that noise added to the
-model, a coherent sine gives SNDR 60.2 dB and ENOB 9.70 with the tt parameters of the agree run of the CI run of commit
+model, a coherent sine gives SNDR 60.2 dB and ENOB 9.70 with the model and tt parameters of the CI run of commit
 fe609a6 (`make model-sine`, an estimate from the model), a
 figure of merit of about 1.0 pJ per conversion step at 333 kS/s.
 

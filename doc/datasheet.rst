@@ -96,7 +96,7 @@ Performance
 -----------
 
 Every row of the specification, and the project's own rows on the transfer error, from the CI run of commit
-FINALRUN (`.ci/run` on a clean clone, eight cores). The transfer error is the input that the loop's decisions and
+68a09e8 (`.ci/run` on a clean clone, eight cores). The transfer error is the input that the loop's decisions and
 its last residue stand for, less the applied input; it sees the fractions of an LSB that a code read at a code
 centre hides.
 "Extracted" means the converter benches with the drawn core extracted and the other blocks as schematics; "model"

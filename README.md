@@ -35,7 +35,7 @@ in `signoff/core.toml`, and every converter bench of `signoff/adc.toml` simulate
 only); the comparators, thresholds, bias and phase generator stay schematics, and the sequencer runs as RTL in
 Icarus inside ngspice. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and
 ff_cold (1.98 V, -40 C). The table gives every row of the specification, and the project's own rows, from the CI
-run of commit FINALRUN on a clean clone (`.ci/run` on all eight cores of this machine). signoff's own table labels
+run of commit 68a09e8 on a clean clone (`.ci/run` on all eight cores of this machine). signoff's own table labels
 every row of the models configuration "met on the schematic", although the core in those benches is the extracted
 one.
 
@@ -118,23 +118,24 @@ The picture is made by `make layout-png` from `build/gds/core.gds`, and the data
 ### Simulation cost
 
 The aim is about 150 CPU-minutes of ngspice for a whole `signoff run` on an idle machine, with no run over 10, so
-that `.ci/run` on a 2-core machine finishes within 100 minutes of CI's 120. In the CI run of commit FINALRUN on all
-eight cores, with nothing else running, `signoff run signoff/adc.toml` took WALLADC minutes of wall time and the
-whole `.ci/run` WALLCI; the ngspice runs add up to 142 CPU-minutes (the analysis time in each run's log), and every
-child process of `.ci/run` to 150. The longest ngspice run took 305 s (conv_slow at tt). The 2-core run of `.ci/run`
-(`taskset -c 0,1`) is TWOCORE.
+that `.ci/run` on a 2-core machine finishes within 100 minutes of CI's 120. In the CI run of commit 68a09e8 on all
+eight cores, with nothing else running, `signoff run signoff/adc.toml` took 23.4 minutes of wall time and the whole
+`.ci/run` 25.0; the ngspice runs add up to 144 CPU-minutes (the analysis time in each run's log), and every child
+process of `.ci/run` to 154. The longest ngspice run took 291 s (conv_slow). A 2-core run of `.ci/run` (`taskset -c
+0,1`) has not been made on this design: from those 154 CPU-minutes it needs at least 77 minutes, and the 2-core run
+of commit fe609a6 took 133 minutes for 255 CPU-minutes.
 
 | Bench | Runs | CPU (s) | Longest run (s) |
 |---|---|---|---|
-| conv_fast | 4 corners: gain, comparators and step block runs, two conversion runs of eight inputs | 2,849 | 289 |
-| residue | 4 corners and 8 samples | 2,039 | 193 |
-| conv_slow | 4 corners | 1,113 | 305 |
-| wake | 4 corners | 576 | 167 |
-| model_ramp | 2 corners: gain, comparators, step | 450 | 202 |
-| fault bias_speed_select_swapped (model_ramp again) | 2 corners | FAULTCPU | FAULTMAX |
-| stability | 4 corners, 2 speeds | 390 | 66 |
-| ramp, power, powerdown | tt and ss_cold, 2 speeds, tt | 652 | 142 |
-| startup (and its fault), noise | | 50 | 3 |
+| conv_fast | 4 corners: gain, comparators and step block runs, two conversion runs of eight inputs | 2,722 | 282 |
+| residue | 4 corners and 8 samples | 1,934 | 188 |
+| conv_slow | 4 corners | 1,068 | 291 |
+| wake | 4 corners | 658 | 172 |
+| model_ramp | 2 corners: gain, comparators, step | 524 | 242 |
+| fault bias_speed_select_swapped (model_ramp again) | 2 corners | 541 | 237 |
+| stability | 4 corners, 2 speeds | 389 | 66 |
+| ramp, power, powerdown | tt and ss_cold, 2 speeds, tt | 747 | 175 |
+| startup (and its fault), noise | | 50 | 4 |
 
 The CI run of commit fe609a6 on two cores had taken 133 minutes with about 248 CPU-minutes of ngspice. Most of the
 saving is the agreement bench, which simulated the 16 fast inputs a second time at every corner and is gone now

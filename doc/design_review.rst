@@ -272,9 +272,9 @@ sequencer and the flow) against the waveforms and netlists of a clean-clone run 
        sum d_k 2^-k + r9/512, with own rows at the conversion limits; the inputs alternate ends of the range; every
        shortcut is run both ways against that figure.
      - conv_fast_fine, conv_slow_fine and their typical rows; tests of the estimate in tests/test_adcmeas.py
-     - run: see the README's results table for every corner; at tt the 16 fast inputs lie on a line from -0.350 to
-       +0.274 LSB within 0.026 LSB, and inputs of nearly equal level read alike whatever came before them
-       (`signoff sim signoff/adc.toml convert --corner tt`, extracted)
+     - run: transfer error 0.350 (tt) to 0.432 LSB (ff_cold) at 333 kS/s and 0.222 (tt) to 0.378 LSB (ff_cold) at
+       41.7 kS/s (CI run of commit 68a09e8, extracted); at tt the 16 fast inputs lie within 0.026 LSB of a line, and inputs of nearly equal level
+       read alike whatever came before them; every shortcut moved it by 0.025 LSB at most (doc/failures.rst)
    * - 30
      - The model's code agreement cannot fail for a bad model: at code centres a DAC 0.5% short still agrees
        within one code, and an ideal parameter file agrees as well as the fitted one.
@@ -282,7 +282,8 @@ sequencer and the flow) against the waveforms and netlists of a clean-clone run 
      - The model gives the same transfer estimate from its own decisions and residue; fine_diff_lsb holds it
        within 0.1 LSB of the transistors', with ideal_fine_diff_lsb printed beside.
      - model_fine row; a test in which a DAC 0.5% short fails the fine difference
-     - run: see the README's results table
+     - run: fine_diff_lsb 0.053 (tt), 0.031 (ss_hot), 0.119 (ss_cold, not met, pending) and 0.055 LSB (ff_cold),
+       against 0.350, 0.267, 0.325 and 0.432 LSB for the ideal file (CI run of commit 68a09e8, extracted)
    * - 31
      - The comparators decide in the loop up to 77 mV from their block-run trip points, and B's upper one trips
        33 mV below its tap at every corner.
@@ -298,13 +299,15 @@ sequencer and the flow) against the waveforms and netlists of a clean-clone run 
      - The fit uses conversions after the first, whose inputs give each array -1, 0 and +1 in every conversion;
        its misfit on the 16 conversions of conv_fast, which it is not fitted on, is printed.
      - misfit_mv and fit_misfit_mv of conv_fast
-     - run: see the README's results table
+     - run: misfit 0.30 (tt), 0.12 (ss_hot), 0.36 (ff_cold) and 1.07 mV (ss_cold, where one conversion leaves the
+       range), against 0.09 to 0.19 mV on the fit's own conversions (CI run of commit 68a09e8, extracted)
    * - 33
      - The wake bench counted a code within 2 LSB as correct at every corner, tt included.
      - wake measured against a looser code than the specification's
      - The corner's own limit (1 LSB at tt, 2 LSB elsewhere), and the first conversion's transfer error printed.
      - wake row; a test of the tolerance at tt and at ss_cold on one record
-     - run: see the README's results table
+     - run: 4.38 (tt), 4.55 (ss_hot), 4.59 (ss_cold) and 4.26 us (ff_cold), the first conversion's transfer error
+       0.130, 0.097, 0.095 and 0.270 LSB (CI run of commit 68a09e8, extracted)
    * - 34
      - The power rows count the transistors with the sequencer as RTL, and with the flow's 15.4 uW the macro
        draws about 291 uW against 300 uW.
@@ -332,4 +335,5 @@ sequencer and the flow) against the waveforms and netlists of a clean-clone run 
      - One simulation of the 16 inputs gives the code error, the transfer error and the model's agreement; the
        residue deck takes device bypass; every shortcut is checked against the transfer error.
      - the CPU that CI prints per bench
-     - run: see the README's simulation cost
+     - run: 144 CPU-minutes of ngspice, longest run 291 s, `.ci/run` 25 minutes on eight cores (CI run of commit
+       68a09e8); the 2-core run is not yet made

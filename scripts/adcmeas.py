@@ -329,15 +329,16 @@ def transfer_error(records, cases, vref=VREF):
     return max(abs(record.estimate - record.vin) for record in inside) / lsb
 
 
-def read_levels(path):
+def read_levels(path, speed=None):
+    """The inputs of a list in column vin_v, in its order; with speed, only the rows of that speed."""
     if not os.path.isfile(path):
         raise MeasureError(f"no input list {path}")
     with open(path) as handle:
         rows = list(csv.DictReader(handle))
     try:
-        levels = [float(row["vin_v"]) for row in rows]
+        levels = [float(row["vin_v"]) for row in rows if speed is None or row["speed"] == speed]
     except (KeyError, TypeError, ValueError):
-        raise MeasureError(f"{path}: every row needs a number in column vin_v")
+        raise MeasureError(f"{path}: every row needs a number in column vin_v (and a speed, where one is asked)")
     if not levels:
         raise MeasureError(f"{path}: no inputs")
     return levels

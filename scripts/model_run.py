@@ -4,7 +4,6 @@ fast DC inputs on the transistors against the model, and a coherent sine."""
 
 import argparse
 import concurrent.futures
-import csv
 import os
 import re
 import subprocess
@@ -123,26 +122,12 @@ def conversion_decks(folder, header, netlist, levels, parts=2):
     return decks
 
 
-def read_levels(path, speed=None):
-    if not os.path.isfile(path):
-        raise RunError(f"no input list {path}")
-    with open(path) as handle:
-        rows = list(csv.DictReader(handle))
-    try:
-        levels = [float(row["vin_v"]) for row in rows if speed is None or row["speed"] == speed]
-    except (KeyError, TypeError, ValueError):
-        raise RunError(f"{path}: a row has no number in vin_v")
-    if not levels:
-        raise RunError(f"{path}: no inputs")
-    return levels
-
-
 # Block runs and parameters
 
 def block_runs(folder, header, netlist, pool):
     decks = {name: write_deck(f"benches/model_{name}.sp", folder, f"model_{name}", header, netlist)
              for name in ("gain", "comparators", "step")}
-    write_inputs(os.path.join(folder, "vin_step.inc"), read_levels(os.path.join(ROOT, STEP_INPUTS)))
+    write_inputs(os.path.join(folder, "vin_step.inc"), adcmeas.read_levels(os.path.join(ROOT, STEP_INPUTS)))
     return {name: pool.submit(simulate, deck, folder) for name, deck in decks.items()}
 
 

@@ -523,3 +523,18 @@ def test_residue_mode_needs_every_input_of_its_list(tmp_path, supplies, capsys):
     cases.write_text("level\n0.5953\n")
     assert adcmeas.main(["residue", "--data", path, "--cases", str(cases)]) == 1
     assert "vin_v" in capsys.readouterr().err
+
+
+def test_input_list_reads_its_order_and_one_speed(tmp_path):
+    path = tmp_path / "inputs.csv"
+    path.write_text("speed,code,vin_v\nfast,1,-0.5\nslow,2,0.25\nfast,3,0.125\n")
+    assert adcmeas.read_levels(str(path)) == [-0.5, 0.25, 0.125]
+    assert adcmeas.read_levels(str(path), "fast") == [-0.5, 0.125]
+    assert adcmeas.read_levels(str(path), "slow") == [0.25]
+    with pytest.raises(adcmeas.MeasureError, match="no inputs"):
+        adcmeas.read_levels(str(path), "medium")
+    path.write_text("speed,code,vin_v\nfast,1,minus half\n")
+    with pytest.raises(adcmeas.MeasureError, match="vin_v"):
+        adcmeas.read_levels(str(path))
+    with pytest.raises(adcmeas.MeasureError, match="no input list"):
+        adcmeas.read_levels(str(tmp_path / "absent.csv"))

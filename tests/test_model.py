@@ -10,6 +10,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
+import adcmeas  # noqa: E402
 import linearity  # noqa: E402
 import model_params  # noqa: E402
 import model_run  # noqa: E402
@@ -154,7 +155,7 @@ def test_a_deck_change_that_is_not_found_fails(tmp_path):
 # Input estimates
 
 def fast_inputs():
-    return model_run.read_levels(os.path.join(ROOT, "tests", "cases", "dc_inputs.csv"), "fast")
+    return adcmeas.read_levels(os.path.join(ROOT, "tests", "cases", "dc_inputs.csv"), "fast")
 
 
 def reference_estimate(level, dac_a, vref=VREF):

@@ -336,4 +336,5 @@ sequencer and the flow) against the waveforms and netlists of a clean-clone run 
        residue deck takes device bypass; every shortcut is checked against the transfer error.
      - the CPU that CI prints per bench
      - run: 144 CPU-minutes of ngspice, longest run 291 s, `.ci/run` 25 minutes on eight cores (CI run of commit
-       68a09e8); the 2-core run is not yet made
+       68a09e8); 135 CPU-minutes, longest run 251 s, `.ci/run` 77.0 minutes held to two cores (clean-clone run of
+       commit f3f5dcb, `taskset -c 0,1`)

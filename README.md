@@ -118,24 +118,30 @@ The picture is made by `make layout-png` from `build/gds/core.gds`, and the data
 ### Simulation cost
 
 The aim is about 150 CPU-minutes of ngspice for a whole `signoff run` on an idle machine, with no run over 10, so
-that `.ci/run` on a 2-core machine finishes within 100 minutes of CI's 120. In the CI run of commit 68a09e8 on all
-eight cores, with nothing else running, `signoff run signoff/adc.toml` took 23.4 minutes of wall time and the whole
-`.ci/run` 25.0; the ngspice runs add up to 144 CPU-minutes (the analysis time in each run's log), and every child
-process of `.ci/run` to 154. The longest ngspice run took 291 s (conv_slow). A 2-core run of `.ci/run` (`taskset -c
-0,1`) has not been made on this design: from those 154 CPU-minutes it needs at least 77 minutes, and the 2-core run
-of commit fe609a6 took 133 minutes for 255 CPU-minutes.
+that `.ci/run` on a 2-core machine finishes within 100 minutes of CI's 120. Two runs of `.ci/run` on a clean clone
+with nothing else running measure it:
 
-| Bench | Runs | CPU (s) | Longest run (s) |
-|---|---|---|---|
-| conv_fast | 4 corners: gain, comparators and step block runs, two conversion runs of eight inputs | 2,722 | 282 |
-| residue | 4 corners and 8 samples | 1,934 | 188 |
-| conv_slow | 4 corners | 1,068 | 291 |
-| wake | 4 corners | 658 | 172 |
-| model_ramp | 2 corners: gain, comparators, step | 524 | 242 |
-| fault bias_speed_select_swapped (model_ramp again) | 2 corners | 541 | 237 |
-| stability | 4 corners, 2 speeds | 389 | 66 |
-| ramp, power, powerdown | tt and ss_cold, 2 speeds, tt | 747 | 175 |
-| startup (and its fault), noise | | 50 | 4 |
+- the CI run of commit 68a09e8 on all eight cores: `signoff run signoff/adc.toml` took 23.4 minutes of wall time
+  and the whole `.ci/run` 25.0; the ngspice runs add up to 144 CPU-minutes, and every child process to 154;
+- the run of commit f3f5dcb held to two cores (`taskset -c 0,1 bash .ci/run`, with an empty HOME): the whole
+  `.ci/run` took **77.0 minutes** of wall time, `signoff run signoff/adc.toml` 74.8 and `signoff/core.toml` 1.9;
+  the ngspice runs add up to 135 CPU-minutes, and every child process to 144 (user and system).
+
+The ngspice CPU is the analysis time in each run's log. The commit of the second run differs from the first only
+in how the scripts read their input lists, and every figure of the two runs is the same.
+
+| Bench | Runs | CPU (s), 8 cores | Longest (s), 8 cores | CPU (s), 2 cores | Longest (s), 2 cores |
+|---|---|---|---|---|---|
+| conv_fast | 4 corners: gain, comparators and step block runs, two conversion runs of eight inputs | 2,722 | 282 | 2,679 | 251 |
+| residue | 4 corners and 8 samples | 1,934 | 188 | 1,811 | 169 |
+| conv_slow | 4 corners | 1,068 | 291 | 859 | 231 |
+| wake | 4 corners | 658 | 172 | 610 | 165 |
+| model_ramp | 2 corners: gain, comparators, step | 524 | 242 | 413 | 177 |
+| fault bias_speed_select_swapped (model_ramp again) | 2 corners | 541 | 237 | 547 | 236 |
+| stability | 4 corners, 2 speeds | 389 | 66 | 451 | 83 |
+| ramp, power, powerdown | tt and ss_cold, 2 speeds, tt | 747 | 175 | 650 | 147 |
+| startup (and its fault), noise | | 50 | 4 | 63 | 4 |
+| all | | 8,633 | 291 | 8,083 | 251 |
 
 The CI run of commit fe609a6 on two cores had taken 133 minutes with about 248 CPU-minutes of ngspice. Most of the
 saving is the agreement bench, which simulated the 16 fast inputs a second time at every corner and is gone now

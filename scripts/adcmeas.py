@@ -109,14 +109,19 @@ def conversions(table, period, vdd):
     return results
 
 
-def read_cases(path, speed):
+def read_levels(path, speed=None):
+    """The inputs of a list in column vin_v, in its order; with speed, only the rows of that speed."""
     if not os.path.isfile(path):
         raise MeasureError(f"no input list {path}")
     with open(path) as handle:
-        cases = [float(row["vin_v"]) for row in csv.DictReader(handle) if row["speed"] == speed]
-    if not cases:
-        raise MeasureError(f"{path}: no inputs for speed {speed}")
-    return cases
+        rows = list(csv.DictReader(handle))
+    try:
+        levels = [float(row["vin_v"]) for row in rows if speed is None or row["speed"] == speed]
+    except (KeyError, TypeError, ValueError):
+        raise MeasureError(f"{path}: every row needs a number in column vin_v (and a speed, where one is asked)")
+    if not levels:
+        raise MeasureError(f"{path}: no inputs" + (f" for speed {speed}" if speed else ""))
+    return levels
 
 
 def code_error(results, cases, vref=VREF):
@@ -329,21 +334,6 @@ def transfer_error(records, cases, vref=VREF):
     return max(abs(record.estimate - record.vin) for record in inside) / lsb
 
 
-def read_levels(path, speed=None):
-    """The inputs of a list in column vin_v, in its order; with speed, only the rows of that speed."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"no input list {path}")
-    with open(path) as handle:
-        rows = list(csv.DictReader(handle))
-    try:
-        levels = [float(row["vin_v"]) for row in rows if speed is None or row["speed"] == speed]
-    except (KeyError, TypeError, ValueError):
-        raise MeasureError(f"{path}: every row needs a number in column vin_v (and a speed, where one is asked)")
-    if not levels:
-        raise MeasureError(f"{path}: no inputs")
-    return levels
-
-
 def check_residue_inputs(records, levels):
     """Every input of the list must be converted once, in the order of the list."""
     converted = [record[4] for record in records if record[1] == 1]
@@ -424,7 +414,7 @@ def main(argv=None):
                 if abs(record.vin) > vref:
                     print(f"# vin={record.vin:+.6f} V is beyond full scale and left out of transfer_err_lsb")
             results = [(record.sample, record.vin, record.code) for record in estimates]
-            inputs = read_cases(cases, args.speed)
+            inputs = read_levels(cases, args.speed)
             print(f"conversions = {len(results)}")
             print(f"code_err_lsb = {code_error(results, inputs, vref)}")
             print(f"transfer_err_lsb = {transfer_error(estimates, inputs, vref):.3f}")

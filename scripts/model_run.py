@@ -273,7 +273,7 @@ def command_conv():
     period = PERIOD["fast"]
     lsb = 2 * vref / 1024
     started = time.time()
-    cases = adcmeas.read_cases(os.path.join(ROOT, DC_INPUTS), "fast")
+    cases = adcmeas.read_levels(os.path.join(ROOT, DC_INPUTS), "fast")
     with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
         decks = conversion_decks(folder, header, netlist, cases)
         conversions = {f"conversion {number}": pool.submit(simulate, deck, folder)

@@ -337,4 +337,5 @@ sequencer and the flow) against the waveforms and netlists of a clean-clone run 
      - the CPU that CI prints per bench
      - run: 144 CPU-minutes of ngspice, longest run 291 s, `.ci/run` 25 minutes on eight cores (CI run of commit
        68a09e8); 135 CPU-minutes, longest run 251 s, `.ci/run` 77.0 minutes held to two cores (clean-clone run of
-       commit f3f5dcb, `taskset -c 0,1`)
+       commit f3f5dcb, `taskset -c 0,1`); 214 CPU-minutes, longest run 530 s, `.ci/run` 33.7 minutes on eight cores
+       of this machine (clean-clone run of commit 1ed9fd6)

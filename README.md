@@ -118,30 +118,37 @@ The picture is made by `make layout-png` from `build/gds/core.gds`, and the data
 ### Simulation cost
 
 The aim is about 150 CPU-minutes of ngspice for a whole `signoff run` on an idle machine, with no run over 10, so
-that `.ci/run` on a 2-core machine finishes within 100 minutes of CI's 120. Two runs of `.ci/run` on a clean clone
-with nothing else running measure it:
+that `.ci/run` on a 2-core machine finishes within 100 minutes of CI's 120. Three runs of `.ci/run` on a clean
+clone with nothing else running measure it:
 
 - the CI run of commit 68a09e8 on all eight cores: `signoff run signoff/adc.toml` took 23.4 minutes of wall time
   and the whole `.ci/run` 25.0; the ngspice runs add up to 144 CPU-minutes, and every child process to 154;
 - the run of commit f3f5dcb held to two cores (`taskset -c 0,1 bash .ci/run`, with an empty HOME): the whole
   `.ci/run` took **77.0 minutes** of wall time, `signoff run signoff/adc.toml` 74.8 and `signoff/core.toml` 1.9;
-  the ngspice runs add up to 135 CPU-minutes, and every child process to 144 (user and system).
+  the ngspice runs add up to 135 CPU-minutes, and every child process to 144 (user and system);
+- the run of commit 1ed9fd6 on all eight cores of this machine: the whole `.ci/run` took 33.7 minutes,
+  `signoff/adc.toml` 32.1 and `signoff/core.toml` 1.1; the ngspice runs add up to 214 CPU-minutes, and every child
+  process to 223.
 
-The ngspice CPU is the analysis time in each run's log. The commit of the second run differs from the first only
-in how the scripts read their input lists, and every figure of the two runs is the same.
+The ngspice CPU is the analysis time in each run's log. The three commits differ only in how the scripts read
+their input lists and in the wrapping of a fault patch's note, and every figure of the three runs is the same. The
+same decks cost up to 2.3 times as much CPU when eight or more run at once on this machine as when two do
+(conv_slow 1,978 s against 859 s, conv_fast and residue 1.6 to 1.7 times, the fault's model_ramp about the same),
+so the 2-core run is the one that measures the budget; even so the longest run of the 8-core run, 530 s, stays
+under the 10 minutes that a run may take.
 
-| Bench | Runs | CPU (s), 8 cores | Longest (s), 8 cores | CPU (s), 2 cores | Longest (s), 2 cores |
-|---|---|---|---|---|---|
-| conv_fast | 4 corners: gain, comparators and step block runs, two conversion runs of eight inputs | 2,722 | 282 | 2,679 | 251 |
-| residue | 4 corners and 8 samples | 1,934 | 188 | 1,811 | 169 |
-| conv_slow | 4 corners | 1,068 | 291 | 859 | 231 |
-| wake | 4 corners | 658 | 172 | 610 | 165 |
-| model_ramp | 2 corners: gain, comparators, step | 524 | 242 | 413 | 177 |
-| fault bias_speed_select_swapped (model_ramp again) | 2 corners | 541 | 237 | 547 | 236 |
-| stability | 4 corners, 2 speeds | 389 | 66 | 451 | 83 |
-| ramp, power, powerdown | tt and ss_cold, 2 speeds, tt | 747 | 175 | 650 | 147 |
-| startup (and its fault), noise | | 50 | 4 | 63 | 4 |
-| all | | 8,633 | 291 | 8,083 | 251 |
+| Bench | Runs | CPU (s), 68a09e8, 8 cores | Longest (s) | CPU (s), f3f5dcb, 2 cores | Longest (s) | CPU (s), 1ed9fd6, 8 cores | Longest (s) |
+|---|---|---|---|---|---|---|---|
+| conv_fast | 4 corners: gain, comparators and step block runs, two conversion runs of eight inputs | 2,722 | 282 | 2,679 | 251 | 4,557 | 509 |
+| residue | 4 corners and 8 samples | 1,934 | 188 | 1,811 | 169 | 2,895 | 276 |
+| conv_slow | 4 corners | 1,068 | 291 | 859 | 231 | 1,978 | 530 |
+| wake | 4 corners | 658 | 172 | 610 | 165 | 843 | 218 |
+| model_ramp | 2 corners: gain, comparators, step | 524 | 242 | 413 | 177 | 615 | 275 |
+| fault bias_speed_select_swapped (model_ramp again) | 2 corners | 541 | 237 | 547 | 236 | 501 | 212 |
+| stability | 4 corners, 2 speeds | 389 | 66 | 451 | 83 | 514 | 101 |
+| ramp, power, powerdown | tt and ss_cold, 2 speeds, tt | 747 | 175 | 650 | 147 | 860 | 194 |
+| startup (and its fault), noise | | 50 | 4 | 63 | 4 | 59 | 4 |
+| all | | 8,633 | 291 | 8,083 | 251 | 12,822 | 530 |
 
 The CI run of commit fe609a6 on two cores had taken 133 minutes with about 248 CPU-minutes of ngspice. Most of the
 saving is the agreement bench, which simulated the 16 fast inputs a second time at every corner and is gone now

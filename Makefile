@@ -23,7 +23,7 @@ stimulus: build/benches/vin_fast.inc
 # the drawn core and its two blocks, needs KLayout's Python module
 layout: build/gds/core.gds
 
-build/gds/core.gds: layout/core.py layout/ota.py layout/devices.py
+build/gds/core.gds: layout/core.py layout/devices.py
 	$(LAYOUT_PY) layout/core.py
 
 build/benches/vin_fast.inc: scripts/stimulus.py tests/cases/dc_inputs.csv tests/cases/residue_inputs.csv \

@@ -44,17 +44,20 @@ xcore vinp vinn vcm vrefp vrefn ibo ibx p1 0 p1 0 0 0 0 0
 + b_samp1 0 0 b_hold2 0 0
 + a_uop a_uon a_lop a_lon a_ckc a_hi a_lo a_busp a_busn
 + b_uop b_uon b_lop b_lon b_ckc b_hi b_lo b_busp b_busn
-+ outp outn oap oan cmd cmg sump sumn sp sn 0 vdd 0 core
++ outp outn cmg sump sumn sp sn 0 vdd 0 vdd 0 core
 
-* test signal between the OTA's outputs and the bus
-vdrp outp oap dc 0 ac 0.5
-vdrn outn oan dc 0 ac 0.5 180
+* test signal on the summing nodes through 1 F, which holds them at AC, so the loop through C1 is open there
+vdrp drvp 0 dc 0 ac 0.5
+vdrn drvn 0 dc 0 ac 0.5 180
+cdrp drvp sump 1
+cdrn drvn sumn 1
 
 * DC levels through large inductors, open at every analysis frequency
-* The bus and the summing nodes are pinned by sources and the sinks' gate is driven by one, so that the
-* operating point holds no loop. Servos closed around the OTA stopped the operating point at ss_cold. The
-* control section moves the sinks' gate and the input difference until the bus pins carry no current, which
-* is where the OTA would sit on its own with that output.
+* The outputs and the summing nodes are pinned by sources and the sinks' gate, which is also the CMFB drive,
+* is driven by one, so that the operating point holds no loop. Servos closed around the OTA stopped the
+* operating point at ss_cold. The control section moves the sinks' gate and the input difference until the
+* output pins carry no current, which is where the OTA would sit on its own with that output. At AC the CMFB
+* closes the common-mode loop, which the differential gain does not see.
 vpinp pinp 0 {vcm}
 vpinn pinn 0 {vcm}
 lpinp pinp outp 1e15
@@ -65,19 +68,16 @@ lsump setp sump 1e15
 lsumn setn sumn 1e15
 vsink sink 0 0.8
 lsink sink cmg 1e15
-vcmd cmg cmd 0
 
-* The storage nodes float at every analysis frequency, as they do through a hold, so that the output's
-* coupling onto them through the nulling pair lowers the gain as it does in a phase. Their switches' leakage
-* closes the nulling loop only below about 1 Hz, so the gain is read on the plateau at 10 Hz.
-vstorep storep 0 {vcm}
-vstoren storen 0 {vcm}
-lsp storep sp 1e15
-lsn storen sn 1e15
+* The storage nodes are held at VCM. At ss_hot their switches' leakage let them follow the output above 10 Hz,
+* which closed the nulling loop and read 46 dB, while in a 250 ns hold they cannot move. The output's coupling
+* onto them is the coupling bench's store_out_ff.
+vstorep sp 0 {vcm}
+vstoren sn 0 {vcm}
 
 .control
 set num_threads=1
-save oap oan sump sumn vpinp#branch vpinn#branch
+save outp outn sump sumn vpinp#branch vpinn#branch
 let level = @vdd[dc]
 set supply = $&level
 set failed = 0
@@ -108,7 +108,7 @@ foreach k 1 2 3 4
   alter vpinn dc = $&lower
 
   * operating point
-  * Secant steps on the sinks' gate and on the input difference until each bus pin carries under 1 nA. A
+  * Secant steps on the sinks' gate and on the input difference until each output pin carries under 1 nA. A
   * search that has not settled after ten steps fails the run.
   set cmg_old = 0.8
   set dif_old = 0
@@ -142,17 +142,17 @@ foreach k 1 2 3 4
     set cmg_new = $&cmg_next
     set dif_new = $&dif_next
   end
-  let out_{$case}_v = v(oap) - v(oan)
+  let out_{$case}_v = v(outp) - v(outn)
   print out_{$case}_v
   if $settled = 0
     echo error: no operating point for $case
     set failed = 1
   end
 
-  * gain at 10 Hz, above the storage leakage and far below the dominant pole at either speed
+  * gain at 10 Hz, far below the dominant pole at either speed
   * the OTA's inverting input is SUMP
   ac dec 10 1 100
-  let gain = db((v(oap)-v(oan))/(v(sumn)-v(sump)))
+  let gain = db((v(outp)-v(outn))/(v(sumn)-v(sump)))
   let a0 = -1000
   meas ac a0 find gain at=10
   let a0_{$case}_db = a0

@@ -41,16 +41,18 @@ xcore vinp vinn vcm vrefp vrefn ibo ibx p1 0 p1 0 0 0 0 0
 + b_samp1 0 0 b_hold2 0 0
 + a_uop a_uon a_lop a_lon a_ckc a_hi a_lo a_busp a_busn
 + b_uop b_uon b_lop b_lon b_ckc b_hi b_lo b_busp b_busn
-+ outp outn oap oan cmd cmg sump sumn sp sn 0 vdd 0 core
++ outp outn cmg sump sumn sp sn 0 vdd 0 vdd 0 core
 
-* test signal between the OTA's outputs and the bus
-vdrp outp oap dc 0 ac 0.5
-vdrn outn oan dc 0 ac 0.5 180
+* test signal on the summing nodes through 1 F, which holds them at AC, so the loop through C1 is open there
+vdrp drvp 0 dc 0 ac 0.5
+vdrn drvn 0 dc 0 ac 0.5 180
+cdrp drvp sump 1
+cdrn drvn sumn 1
 
 * DC levels through large inductors, open at every analysis frequency
-* As in the core's gain bench, the bus and summing nodes are pinned by sources and the sinks' gate by one, so
-* that the operating point holds no loop, and the control section moves the gate and the input difference
-* until the bus pins carry no current.
+* As in the core's gain bench, the outputs and summing nodes are pinned by sources and the sinks' gate (the
+* CMFB drive) by one, so that the operating point holds no loop, and the control section moves the gate and
+* the input difference until the output pins carry no current.
 vpinp pinp 0 {vcm}
 vpinn pinn 0 {vcm}
 lpinp pinp outp 1e15
@@ -61,7 +63,6 @@ lsump setp sump 1e15
 lsumn setn sumn 1e15
 vsink sink 0 0.8
 lsink sink cmg 1e15
-vcmd cmg cmd 0
 
 * storage nodes held at VCM, since at a few hertz their switches' leakage would close the nulling loop
 vsp sp 0 {vcm}
@@ -69,7 +70,7 @@ vsn sn 0 {vcm}
 
 .control
 set num_threads=1
-save oap oan sump sumn vpinp#branch vpinn#branch
+save outp outn sump sumn vpinp#branch vpinn#branch
 set failed = 0
 set cmg_start = 0.8
 set dif_start = 0
@@ -91,8 +92,8 @@ foreach k 1 2 3
   alter vpinn dc = $&lower
 
   * operating point
-  * Secant steps on the sinks' gate and the input difference, from the last level's solution, until each bus
-  * pin carries under 1 nA. A search that has not settled after ten steps fails the run.
+  * Secant steps on the sinks' gate and the input difference, from the last level's solution, until each
+  * output pin carries under 1 nA. A search that has not settled after ten steps fails the run.
   set cmg_old = $cmg_start
   set dif_old = $dif_start
   set cmg_new = $cmg_start
@@ -127,7 +128,7 @@ foreach k 1 2 3
   end
   set cmg_start = $cmg_new
   set dif_start = $dif_new
-  let level_{$k}_v = v(oap) - v(oan)
+  let level_{$k}_v = v(outp) - v(outn)
   print level_{$k}_v
   if $settled = 0
     echo error: no operating point at level $k
@@ -136,7 +137,7 @@ foreach k 1 2 3
 
   * gain at 1 Hz, far below the dominant pole; the OTA's inverting input is SUMP
   ac dec 10 1 100
-  let gain = db((v(oap)-v(oan))/(v(sumn)-v(sump)))
+  let gain = db((v(outp)-v(outn))/(v(sumn)-v(sump)))
   let a0 = -1000
   meas ac a0 find gain at=1
   let aol_{$k}_db = a0

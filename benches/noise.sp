@@ -12,7 +12,7 @@ ibo1 vdd ibo {ibo}
 ibx1 vdd ibx {ibx}
 
 * hold: P1 static, C1 across, C2 to the reference, the other array sampling through its switches
-xota inp inn op on op on nsp nsn vcm ibo ibx vdd 0 vdd 0 0 0 0 0 0 ncmd ncmg vdd 0 ota
+xota inp inn op on op on nsp nsn vcm ibo ibx vdd 0 vdd 0 0 0 0 0 0 ncmd ncmg vdd 0 vdd 0 ota
 xc1p1 inn op sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 xc1p2 inn op sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 xc1p3 inn op sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9

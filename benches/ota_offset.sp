@@ -22,7 +22,7 @@ vpre pre 0 pulse({vdd} 0 {start-10n} {tr} {tr} {100*half} {200*half})
 * auto-zeroed OTA
 ibo1 vdd ibo1 {ibo}
 ibx1 vdd ibx1 {ibx}
-xa ap an aop aon aop aon asp asn vcm ibo1 ibx1 p1 p2 p1e p2e az1 az2 cmi pre 0 acm acm vdd 0 ota
+xa ap an aop aon aop aon asp asn vcm ibo1 ibx1 p1 p2 p1e p2e az1 az2 cmi pre 0 acm acm vdd 0 vdd 0 ota
 cap aop 0 50f
 can aon 0 50f
 cip ap vcm 1p
@@ -31,7 +31,7 @@ cin an vcm 1p
 * same OTA without auto-zero
 ibo2 vdd ibo2 {ibo}
 ibx2 vdd ibx2 {ibx}
-xr rp rn rop ron rop ron rsp rsn vcm ibo2 ibx2 p1 p2 p1e p2e 0 0 cmi pre 0 rcm rcm vdd 0 ota
+xr rp rn rop ron rop ron rsp rsn vcm ibo2 ibx2 p1 p2 p1e p2e 0 0 cmi pre 0 rcm rcm vdd 0 vdd 0 ota
 crop rop 0 50f
 cron ron 0 50f
 crp rp vcm 1p

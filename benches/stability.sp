@@ -49,12 +49,17 @@ vbuon b_uon 0 0
 vblop b_lop 0 0
 vblon b_lon 0 {vdd}
 
-xcore vinp vinn vcm vrefp vrefn ibo ibx p1 p2 p1e p2e az1 az2 0 0
-+ a_samp1 a_samp2 a_hold1 0 0 0 a_insel
-+ b_samp1 0 0 b_hold2 b_rst1 b_rst2
-+ a_uop a_uon a_lop a_lon a_ckc a_hi a_lo a_busp a_busn
-+ b_uop b_uon b_lop b_lon b_ckc b_hi b_lo b_busp b_busn
-+ outp outn oap oan cmd cmg sump sumn sp sn 0 vdd 0 core
+* the core's blocks, wired as the core wires them but for the two breaks
+* The core joins the OTA's outputs to the bus and its CMFB drive to the sinks' gate, so its netlist leaves no
+* place to open the loops. The OTA drives oap and oan, and the bus with the storage switches stays on outp and
+* outn. The core's own wires between the blocks are left out of this bench.
+xota sumn sump oap oan outp outn sp sn vcm ibo ibx p1 p2 p1e p2e az1 az2 0 0 0 cmd cmg vdd 0 vdd 0 ota
+xa vinp vinn outp outn sump sumn a_busp a_busn vcm vrefp vrefn p1 p2 p1e p2e
++ a_samp1 a_samp2 a_hold1 0 0 0 a_insel 0
++ a_uop a_uon a_lop a_lon a_ckc a_hi a_lo vdd 0 vdd 0 cap_array
+xb vcm vcm outp outn sump sumn b_busp b_busn vcm vrefp vrefn p1 p2 p1e p2e
++ b_samp1 0 0 b_hold2 b_rst1 b_rst2 0 0
++ b_uop b_uon b_lop b_lon b_ckc b_hi b_lo vdd 0 vdd 0 cap_array
 
 * comparators and thresholds on the buses
 xcau a_busp a_busn thh thl a_ckc cau_p cau_n vdd 0 comparator

@@ -5,12 +5,13 @@
 + B_SAMP1 B_SAMP2 B_HOLD1 B_HOLD2 B_RST1 B_RST2
 + ZERO AZ1 AZ2 CMI PRE A_HI A_LO B_HI B_LO OUTP OUTN VDD VSS
 
+* The core's standard cells share the analog supplies, and this line can give them supplies of their own.
 xcore VINP VINN VCM VREFP VREFN IBO IBX P1 P2 P1E P2E AZ1 AZ2 CMI PRE
 + A_SAMP1 A_SAMP2 A_HOLD1 A_HOLD2 A_RST1 A_RST2 A_INSEL
 + B_SAMP1 B_SAMP2 B_HOLD1 B_HOLD2 B_RST1 B_RST2
 + A_UOP A_UON A_LOP A_LON A_CKC A_HI A_LO A_BUSP A_BUSN
 + B_UOP B_UON B_LOP B_LON B_CKC B_HI B_LO B_BUSP B_BUSN
-+ OUTP OUTN OUTP OUTN CMFB CMFB SUMP SUMN SP SN GAP VDD VSS core
++ OUTP OUTN CMFB SUMP SUMN SP SN GAP VDD VSS VDD VSS core
 
 * comparators, two per array
 xcau A_BUSP A_BUSN THH THL A_CKC A_UOP A_UON VDD VSS comparator

@@ -1,7 +1,6 @@
 * cap_array: one flip-around capacitor array with its 1.5-bit DAC, switches and decision latches
 
-.subckt cap_array INP INN OUTP OUTN SUMP SUMN BUSP BUSN VCM VREFP VREFN P1 P2 P1E P2E
-+ SAMP1 SAMP2 HOLD1 HOLD2 RST1 RST2 INSEL PRE UOP UON LOP LON CKC HI LO VDD VSS
+.subckt cap_array INP INN OUTP OUTN SUMP SUMN BUSP BUSN VCM VREFP VREFN P1 P2 P1E P2E SAMP1 SAMP2 HOLD1 HOLD2 RST1 RST2 INSEL PRE UOP UON LOP LON CKC HI LO DVDD DVSS VDD VSS
 
 * capacitors, four 100 fF units each (200 um2 per capacitor for the ratio budget)
 xc1p1 TP B1P sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
@@ -82,47 +81,47 @@ xdnn_n B2N DN VREFP VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 p
 xdnn_p B2N DNB VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * phase qualification
-xgrst P1 RST1 P2 RST2 PRE VSS VSS VDD VDD RSTQ sky130_fd_sc_hd__a221o_1
-xgsig P1 SAMP1 P2 SAMP2 VSS VSS VDD VDD SIG sky130_fd_sc_hd__a22o_1
-xgtop P1E SAMP1 P2E SAMP2 RSTQ VSS VSS VDD VDD TOP sky130_fd_sc_hd__a221o_1
-xghld P1 HOLD1 P2 HOLD2 VSS VSS VDD VDD HLD sky130_fd_sc_hd__a22o_1
+xgrst P1 RST1 P2 RST2 PRE DVSS VSS DVDD DVDD RSTQ sky130_fd_sc_hd__a221o_1
+xgsig P1 SAMP1 P2 SAMP2 DVSS VSS DVDD DVDD SIG sky130_fd_sc_hd__a22o_1
+xgtop P1E SAMP1 P2E SAMP2 RSTQ DVSS VSS DVDD DVDD TOP sky130_fd_sc_hd__a221o_1
+xghld P1 HOLD1 P2 HOLD2 DVSS VSS DVDD DVDD HLD sky130_fd_sc_hd__a22o_1
 
 * comparators reset while the summing plates sample and latch on the early edge
 * Two delay cells hold the latch back about 1 ns, so that its kickback, tens of millivolts on the bus for a
 * large input, reaches the signal plates only after the summing plates have opened.
-xgck P1E SAMP1 P2E SAMP2 VSS VSS VDD VDD CKS sky130_fd_sc_hd__a22o_1
-xck1 CKS VSS VSS VDD VDD CKD1 sky130_fd_sc_hd__dlygate4sd3_1
-xck2 CKD1 VSS VSS VDD VDD CKD2 sky130_fd_sc_hd__dlygate4sd3_1
-xck3 CKD2 VSS VSS VDD VDD CKC sky130_fd_sc_hd__clkinv_2
+xgck P1E SAMP1 P2E SAMP2 DVSS VSS DVDD DVDD CKS sky130_fd_sc_hd__a22o_1
+xck1 CKS DVSS VSS DVDD DVDD CKD1 sky130_fd_sc_hd__dlygate4sd3_1
+xck2 CKD1 DVSS VSS DVDD DVDD CKD2 sky130_fd_sc_hd__dlygate4sd3_1
+xck3 CKD2 DVSS VSS DVDD DVDD CKC sky130_fd_sc_hd__clkinv_2
 
 * decision latches, set by the falling comparator output
-xhl1 UOP HB VSS VSS VDD VDD H sky130_fd_sc_hd__nand2_1
-xhl2 UON H VSS VSS VDD VDD HB sky130_fd_sc_hd__nand2_1
-xll1 LOP LB VSS VSS VDD VDD L sky130_fd_sc_hd__nand2_1
-xll2 LON L VSS VSS VDD VDD LB sky130_fd_sc_hd__nand2_1
-xhib H VSS VSS VDD VDD HI sky130_fd_sc_hd__buf_1
-xlob L VSS VSS VDD VDD LO sky130_fd_sc_hd__buf_1
+xhl1 UOP HB DVSS VSS DVDD DVDD H sky130_fd_sc_hd__nand2_1
+xhl2 UON H DVSS VSS DVDD DVDD HB sky130_fd_sc_hd__nand2_1
+xll1 LOP LB DVSS VSS DVDD DVDD L sky130_fd_sc_hd__nand2_1
+xll2 LON L DVSS VSS DVDD DVDD LB sky130_fd_sc_hd__nand2_1
+xhib H DVSS VSS DVDD DVDD HI sky130_fd_sc_hd__buf_1
+xlob L DVSS VSS DVDD DVDD LO sky130_fd_sc_hd__buf_1
 
 * DAC level select, straight from the latches
-xgdp HLD H VSS VSS VDD VDD DP sky130_fd_sc_hd__and2_1
-xgdn HLD LB VSS VSS VDD VDD DN sky130_fd_sc_hd__and2_1
-xgdm HLD HB L RSTQ VSS VSS VDD VDD DM sky130_fd_sc_hd__a31o_1
+xgdp HLD H DVSS VSS DVDD DVDD DP sky130_fd_sc_hd__and2_1
+xgdn HLD LB DVSS VSS DVDD DVDD DN sky130_fd_sc_hd__and2_1
+xgdm HLD HB L RSTQ DVSS VSS DVDD DVDD DM sky130_fd_sc_hd__a31o_1
 
 * input select, passed on only while P2 is high
 * The select changes on the CLK edge that ends phase 1, before the other array's summing plates open, and
 * the bus still at VIN then pulled the output that it was sampling by up to 18 mV. The latch holds the
 * change back until P2 rises, after those plates have opened.
-xgsq P2 PRE VSS VSS VDD VDD INSG sky130_fd_sc_hd__or2_1
-xlsq INSEL INSG VSS VSS VDD VDD INSQ sky130_fd_sc_hd__dlxtp_1
+xgsq P2 PRE DVSS VSS DVDD DVDD INSG sky130_fd_sc_hd__or2_1
+xlsq INSEL INSG DVSS VSS DVDD DVDD INSQ sky130_fd_sc_hd__dlxtp_1
 
 * complements for the transmission gates
-xisel INSQ VSS VSS VDD VDD INSQB sky130_fd_sc_hd__inv_1
-xisig SIG VSS VSS VDD VDD SIGB sky130_fd_sc_hd__inv_1
-xitop TOP VSS VSS VDD VDD TOPB sky130_fd_sc_hd__inv_4
-xihld HLD VSS VSS VDD VDD HLDB sky130_fd_sc_hd__inv_1
-xirst RSTQ VSS VSS VDD VDD RSTB sky130_fd_sc_hd__inv_1
-xidp DP VSS VSS VDD VDD DPB sky130_fd_sc_hd__inv_1
-xidn DN VSS VSS VDD VDD DNB sky130_fd_sc_hd__inv_1
-xidm DM VSS VSS VDD VDD DMB sky130_fd_sc_hd__inv_1
+xisel INSQ DVSS VSS DVDD DVDD INSQB sky130_fd_sc_hd__inv_1
+xisig SIG DVSS VSS DVDD DVDD SIGB sky130_fd_sc_hd__inv_1
+xitop TOP DVSS VSS DVDD DVDD TOPB sky130_fd_sc_hd__inv_4
+xihld HLD DVSS VSS DVDD DVDD HLDB sky130_fd_sc_hd__inv_1
+xirst RSTQ DVSS VSS DVDD DVDD RSTB sky130_fd_sc_hd__inv_1
+xidp DP DVSS VSS DVDD DVDD DPB sky130_fd_sc_hd__inv_1
+xidn DN DVSS VSS DVDD DVDD DNB sky130_fd_sc_hd__inv_1
+xidm DM DVSS VSS DVDD DVDD DMB sky130_fd_sc_hd__inv_1
 
 .ends cap_array

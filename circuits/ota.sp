@@ -1,5 +1,5 @@
 * Gain-boosted folded-cascode OTA with switched-capacitor CMFB and offset nulling pair
-.subckt ota INP INN OUTP OUTN AZP AZN SP SN VCM IBO IBX P1 P2 P1E P2E AZ1 AZ2 CMI PRE GAP CMD CMG VDD VSS
+.subckt ota INP INN OUTP OUTN AZP AZN SP SN VCM IBO IBX P1 P2 P1E P2E AZ1 AZ2 CMI PRE GAP CMD CMG DVDD DVSS VDD VSS
 
 * bias from IBO
 * IBO diode and its mirrors, 5 uA per unit at FAST=1, L=2 for matching
@@ -87,22 +87,22 @@ xcsp SP VSS sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xcsn SN VSS sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
 * switch drives
-xgpre PRE VSS VSS VDD VDD pre_b sky130_fd_sc_hd__inv_1
-xglink PRE VSS VSS VDD VDD link sky130_fd_sc_hd__inv_1
+xgpre PRE DVSS VSS DVDD DVDD pre_b sky130_fd_sc_hd__inv_1
+xglink PRE DVSS VSS DVDD DVDD link sky130_fd_sc_hd__inv_1
 * The inputs are also tied in every non-overlap gap, so that no charge left on the summing nodes by the
 * array that has just held reaches the array that holds next.
-xgtie AZ1 P1 AZ2 P2 GAP VSS VSS VDD VDD tie sky130_fd_sc_hd__a221o_1
-xgtieb tie VSS VSS VDD VDD tie_b sky130_fd_sc_hd__inv_1
-xgsto AZ1 P1E AZ2 P2E PRE VSS VSS VDD VDD store sky130_fd_sc_hd__a221o_1
-xgstob store VSS VSS VDD VDD store_b sky130_fd_sc_hd__inv_1
-xgcm CMI P2 PRE VSS VSS VDD VDD cmtie sky130_fd_sc_hd__a21o_1
-xgcmb cmtie VSS VSS VDD VDD cmtie_b sky130_fd_sc_hd__inv_1
-xgca P1 PRE VSS VSS VDD VDD chga sky130_fd_sc_hd__or2_1
-xgcab chga VSS VSS VDD VDD chga_b sky130_fd_sc_hd__inv_1
-xgcb P2 PRE VSS VSS VDD VDD chgb sky130_fd_sc_hd__or2_1
-xgcbb chgb VSS VSS VDD VDD chgb_b sky130_fd_sc_hd__inv_1
-xgp1 P1 VSS VSS VDD VDD p1_b sky130_fd_sc_hd__inv_1
-xgp2 P2 VSS VSS VDD VDD p2_b sky130_fd_sc_hd__inv_1
+xgtie AZ1 P1 AZ2 P2 GAP DVSS VSS DVDD DVDD tie sky130_fd_sc_hd__a221o_1
+xgtieb tie DVSS VSS DVDD DVDD tie_b sky130_fd_sc_hd__inv_1
+xgsto AZ1 P1E AZ2 P2E PRE DVSS VSS DVDD DVDD store sky130_fd_sc_hd__a221o_1
+xgstob store DVSS VSS DVDD DVDD store_b sky130_fd_sc_hd__inv_1
+xgcm CMI P2 PRE DVSS VSS DVDD DVDD cmtie sky130_fd_sc_hd__a21o_1
+xgcmb cmtie DVSS VSS DVDD DVDD cmtie_b sky130_fd_sc_hd__inv_1
+xgca P1 PRE DVSS VSS DVDD DVDD chga sky130_fd_sc_hd__or2_1
+xgcab chga DVSS VSS DVDD DVDD chga_b sky130_fd_sc_hd__inv_1
+xgcb P2 PRE DVSS VSS DVDD DVDD chgb sky130_fd_sc_hd__or2_1
+xgcbb chgb DVSS VSS DVDD DVDD chgb_b sky130_fd_sc_hd__inv_1
+xgp1 P1 DVSS VSS DVDD DVDD p1_b sky130_fd_sc_hd__inv_1
+xgp2 P2 DVSS VSS DVDD DVDD p2_b sky130_fd_sc_hd__inv_1
 
 * input tie, small to keep the summing-node capacitance low
 xsipn INP tie VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

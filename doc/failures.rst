@@ -279,8 +279,8 @@ Offset of 1.4 to 1.6 mV from unequal coupling onto the summing islands
   The first extracted core gave err_pct 0.390%, with constants of 0.122% on array A and 0.139% on array B (1.44
   and 1.61 mV a phase), where the schematic gives under 0.001%. Any charge that a switching net puts on SUMP,
   SUMN or a top plate after its switch opens stays on the island, and the p and n sides cancel only if they
-  couple equally. `scripts/coupling.py` lists every such coupling from the extracted netlist, p beside n (run it
-  on build/extracted/core.spice after `signoff extract signoff/core.toml core`), and it showed three unequal
+  couple equally. `scripts/coupling.py --list` lists every such coupling from the extracted netlist, p beside n
+  (run it on build/extracted/core.spice after `signoff extract signoff/core.toml core`), and it showed three unequal
   groups. In the OTA every single-gate device had its gate contact on its left, so on the
   mirrored half the tie and storage gate stubs ran beside the INN and SN stubs (SUMP took 0.49 fF from tie and
   SUMN 0.13 fF, SP 0.40 fF from tie and SN 0.06 fF). The tie, storage and supply trunks also came down across
@@ -358,6 +358,62 @@ Phase 1 error (partly open)
   to all inputs and an odd part of +0.6 mV at full scale on the extracted core, which the schematic does not
   show, so a layout path from the switching nets to the plates of array A is the next suspect; a capacitor on
   the input pins or dummy switches would be the next fixes to try.
+
+Redrawn core
+  The core was redrawn at fixed coordinates (`layout/core.py`). The OTA's output rows (sinks, cascodes, CMFB)
+  now sit below its folding rows and its inputs and storage above them, so no output track or trunk runs past a
+  summing or storage track, and the loop wires come down outside the OTA from each array's output ports, which
+  lie below its summing ports. The failures below were met on the way. Figures are from `signoff extract
+  signoff/core.toml core` and the coupling bench unless a bench is named.
+
+Storage switch source beside its drain
+  With the storage nets off the output tracks, each storage node still took 0.64 fF from its output, all of it
+  in the storage switches themselves: two 2 um fingers whose source and drain carry full met1 columns 0.23 um
+  apart. The switches now have an met1 pad at one end of each strip only (the storage side up, the output side
+  down), which gave 0.25 fF, and contacts on the half of each strip next to its pad, which gave 0.048 fF against
+  the 0.18 fF allowed. The switch keeps its size, and its resistance rises by a few percent.
+
+Ring tie on a gate stub
+  The p+ ring round the input and nulling pairs was first tied to VSS from its lower side at a fixed offset,
+  which put the tie's met2 over the stub of a dummy gate on nsp, and LVS found nsp on VSS. The tie moved to the
+  ring's corner.
+
+Ring corners and the n-well guard
+  The guard ring's li sides stopped 0.165 um short of each other at the corners (li.3), and the n-well guard's
+  well was 0.77 um wide against 0.84 (nwell.1). The ring's li and met1 now run unbroken round the corners, and
+  the guard's tap is 0.5 um tall.
+
+Supply stub on a driver pin
+  The drivers' DVDD and VSS stubs were first placed 0.2 um inside the row, 0.25 um from the PRE pin of the first
+  cell, and LVS found DVDD on PRE. The rails and taps now reach 1.6 um past the cells, and the stubs drop there.
+
+Loop wires crossing
+  On array B's side the output that comes down nearer the OTA was OUTN, so its horizontal from the array crossed
+  the OUTP wire further out, and LVS found OUTP on OUTN. Both sides now bring OUTP down nearer the OTA, since each
+  array's OUTP port lies above its OUTN port.
+
+Core gain of 46 dB at ss_hot
+  With the loop wires inside the core, core_gain drives its test signal onto the summing nodes, and the bus
+  is the OTA's output. The first such run read 45.8 dB at ss_hot (84 to 90 dB at the other corners), on the
+  schematic as well as extracted. The storage nodes floated at AC as before, and at 85 C their switches'
+  leakage, now between the storage node and the moving output, let them follow the output above 10 Hz, which
+  closed the nulling loop. A storage node cannot move through that leakage in a 250 ns hold (0.6 pF against about
+  a nanosiemens), so the bench now holds the storage nodes at VCM, as model_gain already did, and the output's
+  coupling onto them is the coupling bench's own figure.
+
+Summing-node wiring of 46 fF (three attempts, open)
+  The plan allows 5% of C1, 20 fF, on each summing node. The first cut's core had 46.2 fF, 35 fF of it to the
+  VSS shields of the routed tracks.
+
+  1. The redrawn core: 29.4 fF, with 15.4 fF to VSS and 4.8 fF between SUMP and SUMN. The input tracks still had
+     a VSS shield on each side.
+  2. No shield next to a summing track, and five track pitches between INP and INN: 25.2 fF.
+  3. The OTA narrowed from 80 to 72 um, which shortens the input tracks: 24.4 fF.
+
+  What is left is the two input tracks' fringe to the substrate across the OTA (about 9 fF of the OTA's 18.6 fF),
+  the arrays' own summing wires (2.7 fF each, over their VCM shield) and the input pair. The row stays in
+  signoff/pending with 24.4 fF. The extra 4 fF lowers the feedback factor by about 1%, which the residue figures
+  below include.
 
 Model
 -----

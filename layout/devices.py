@@ -17,10 +17,6 @@ PAD_BELOW = {"m1": (0.26, 0.32), "m2": (0.28, 0.32), "m3": (0.5, 0.5), "m4": (0.
 PAD_ABOVE = {"li": (0.33, 0.33), "m1": (0.26, 0.32), "m2": (0.28, 0.37), "m3": (0.5, 0.5)}
 CUT_SIZE = {"mcon": 0.17, "via1": 0.15, "via2": 0.2, "via3": 0.2}
 
-# stub and track widths used by the routes of a drawn block
-STUB = 0.28
-TRACK = {"m1": 0.26, "m2": 0.28, "m3": 0.34, "m4": 0.34}
-
 DEVICES = {
     "nfet_01v8": ("n", False), "nfet_01v8_lvt": ("n", True),
     "pfet_01v8": ("p", False), "pfet_01v8_lvt": ("p", True),
@@ -51,25 +47,6 @@ def label(cell, metal, x, y, text):
     cell.shapes(index).insert(db.Text(text, db.Trans(round(snap(x) * 1000), round(snap(y) * 1000))))
 
 
-def wire(cell, metal, x1, y1, x2, y2, width=None):
-    """Straight horizontal or vertical wire between two points, ends extended by half its width."""
-    width = TRACK[metal] if width is None else width
-    half = width / 2
-    if abs(y1 - y2) < 1e-6:
-        return box(cell, metal, min(x1, x2) - half, y1 - half, max(x1, x2) + half, y1 + half)
-    if abs(x1 - x2) < 1e-6:
-        return box(cell, metal, x1 - half, min(y1, y2) - half, x1 + half, max(y1, y2) + half)
-    raise ValueError("wire must be horizontal or vertical")
-
-
-def lwire(cell, metal, x1, y1, x2, y2, width=None, first="x"):
-    """L-shaped wire, along x first then y (or y first); returns the corner."""
-    corner = (x2, y1) if first == "x" else (x1, y2)
-    wire(cell, metal, x1, y1, *corner, width)
-    wire(cell, metal, *corner, x2, y2, width)
-    return corner
-
-
 def via(cell, x, y, lower, upper, cols=1, rows=1):
     """Via stack from one metal to another (li, m1 .. m4) centred on a point, with a pad on each level."""
     low, high = METALS.index(lower), METALS.index(upper)
@@ -98,11 +75,26 @@ def _implant(cell, kind, x1, y1, x2, y2, lvt, well):
         box(cell, "nwell", x1 - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
 
 
-def _sd_column(cell, xc, y, w):
-    """Contacts from a source or drain strip to met1; returns the via1 point at its middle."""
+def _sd_column(cell, xc, y, w, end=None):
+    """Contacts from a source or drain strip to met1; returns the via1 point at its middle or at one end.
+
+    With end ("top" or "bottom") the met1 is only a pad at that end, which keeps the coupling between
+    a switch's source and drain to their li columns.
+    """
     yc = y + w / 2
     count = max(1, int((w - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
     span = (count - 1) * 0.34
+    if end:
+        # contacts on the half of the strip nearest the pad only
+        half = (count + 1) // 2
+        first = yc + span / 2 - (half - 1) * 0.34 if end == "top" else yc - span / 2
+        for i in range(half):
+            centred(cell, "licon", xc, first + i * 0.34, 0.17)
+        box(cell, "li", xc - 0.085, first - 0.165, xc + 0.085, first + (half - 1) * 0.34 + 0.165)
+        yc += span / 2 if end == "top" else -span / 2
+        centred(cell, "mcon", xc, yc, 0.17)
+        centred(cell, "m1", xc, yc, 0.26, 0.34)
+        return (snap(xc), snap(yc))
     for i in range(count):
         centred(cell, "licon", xc, yc - span / 2 + i * 0.34, 0.17)
     box(cell, "li", xc - 0.085, yc - span / 2 - 0.165, xc + 0.085, yc + span / 2 + 0.165)
@@ -126,7 +118,7 @@ def _gate_head(cell, xc, y1, y2):
     return (snap(xc), snap(yc))
 
 
-def fingers(cell, x, y, device, w, l, gates, nets, split=None, well=True, strap="left"):
+def fingers(cell, x, y, device, w, l, gates, nets, split=None, well=True, strap="left", ends=None):
     """Row of gate fingers on one diffusion: gates[i] names finger i, nets[i] the strip left of it.
 
     (x, y) is the lower left corner of the diffusion, w the width of one finger. Gates are
@@ -146,7 +138,7 @@ def fingers(cell, x, y, device, w, l, gates, nets, split=None, well=True, strap=
 
     box(cell, "diff", x, y, x + length, y + w)
     for i, net in enumerate(nets):
-        terminals.setdefault(net, []).append(_sd_column(cell, x + i * pitch + sd / 2, y, w))
+        terminals.setdefault(net, []).append(_sd_column(cell, x + i * pitch + sd / 2, y, w, (ends or {}).get(net)))
 
     head = (y - 0.53, y - 0.2)
     for i, net in enumerate(gates):
@@ -175,12 +167,10 @@ def fingers(cell, x, y, device, w, l, gates, nets, split=None, well=True, strap=
     return terminals
 
 
-def mos(cell, x, y, device, w, l, nf=1, well=True):
-    """MOSFET of total width w in nf fingers, source first; returns {"d", "g", "s": [(x, y)], "box"}."""
-    finger = snap(w / nf)
-    nets = ["s" if i % 2 == 0 else "d" for i in range(nf + 1)]
-    found = fingers(cell, x, y, device, finger, l, ["g"] * nf, nets, well=well)
-    return {"d": found["d"], "g": found["g"], "s": found["s"], "box": found["box"]}
+def place(cell, child, x, y, rotation=0, mirror=False):
+    """Instance of child with its origin at (x, y), mirrored about x if asked, then turned by rotation x 90 degrees."""
+    trans = db.Trans(rotation, mirror, round(snap(x) * 1000), round(snap(y) * 1000))
+    cell.insert(db.CellInstArray(child.cell_index(), trans))
 
 
 def tap(cell, x, y, kind, length, height=0.41, well=True):
@@ -229,8 +219,12 @@ def guard_ring(cell, x1, y1, x2, y2, kind, width=0.41, well=True):
         tap(cell, x1 - width, y1, kind, width, y2 - y1, well=False),
         tap(cell, x2, y1, kind, width, y2 - y1, well=False),
     ]
-    for side in sides:
-        box(cell, "m1", *side)
+    # li and met1 run unbroken round the corners
+    half = width / 2
+    for xa, ya, xb, yb in ((x1 - half, y1 - half, x2 + half, y1 - half), (x1 - half, y2 + half, x2 + half, y2 + half),
+                           (x1 - half, y1 - half, x1 - half, y2 + half), (x2 + half, y1 - half, x2 + half, y2 + half)):
+        box(cell, "li", xa - 0.085, ya - 0.085, xb + 0.085, yb + 0.085)
+        box(cell, "m1", xa - 0.145, ya - 0.145, xb + 0.145, yb + 0.145)
     if kind == "n" and well:
         box(cell, "nwell", x1 - width - 0.18, y1 - width - 0.18, x2 + width + 0.18, y2 + width + 0.18)
     return sides
@@ -287,40 +281,48 @@ def res_high_po(cell, x, y, l, w=0.35):
     return terminals
 
 
-def stdcell(cell, x, y, name, library=None):
-    """Kit cell of sky130_fd_sc_hd placed with its origin at (x, y); returns {pin: (x, y)} of met1 pads.
+# pin points (x, y) of the kit cells used, on their li1 at a spot where an mcon and a met1 pad clear the cell's
+# own met1 and both rails, and the cell's width
+KIT_PINS = {
+    "a21o_1": (2.76, {"A1": (2.070, 1.19), "A2": (2.530, 1.19), "B1": (1.150, 1.19), "X": (0.230, 1.19)}),
+    "a221o_1": (3.68, {"A1": (2.095, 1.19), "A2": (2.555, 1.19), "B1": (1.615, 1.19), "B2": (0.695, 1.19),
+                       "C1": (0.235, 1.19), "X": (3.475, 0.54)}),
+    "a22o_1": (3.22, {"A1": (1.610, 1.19), "A2": (2.070, 1.19), "B1": (1.155, 1.19), "B2": (0.235, 1.19),
+                      "X": (2.990, 1.89)}),
+    "a31o_1": (3.22, {"A1": (2.075, 1.19), "A2": (1.615, 1.19), "A3": (1.155, 1.19), "B1": (2.535, 1.19),
+                      "X": (0.235, 0.69)}),
+    "and2_1": (2.30, {"A": (0.690, 1.19), "B": (1.150, 1.19), "X": (2.070, 1.19)}),
+    "buf_1": (1.38, {"A": (0.230, 1.19), "X": (1.140, 1.69)}),
+    "clkinv_2": (1.84, {"A": (1.150, 1.19), "Y": (1.610, 1.19)}),
+    "dlxtp_1": (5.52, {"D": (1.610, 1.14), "GATE": (0.210, 1.19), "Q": (5.290, 0.64)}),
+    "dlygate4sd3_1": (3.68, {"A": (0.230, 1.19), "X": (3.470, 1.19)}),
+    "fill_1": (0.46, {}),
+    "inv_1": (1.38, {"A": (0.445, 1.19), "Y": (0.905, 1.19)}),
+    "inv_4": (2.30, {"A": (0.230, 1.19), "Y": (2.070, 1.19)}),
+    "nand2_1": (1.38, {"A": (1.145, 1.19), "B": (0.225, 1.19), "Y": (0.685, 1.19)}),
+    "or2_1": (2.30, {"A": (1.150, 1.19), "B": (0.230, 1.19), "X": (2.070, 1.19)}),
+}
 
-    Every signal pin gets an mcon and a met1 pad on the pin square nearest mid-height, and a
-    pad next to a rail is moved off it by 45 nm. "width" is the cell's width on the 0.46 um site grid.
+
+def stdcell(cell, x, y, kind):
+    """Kit cell sky130_fd_sc_hd__<kind> with its origin at (x, y), an mcon and met1 pad on each pin.
+
+    Returns {pin: (x, y)} of the pads and the cell's width.
     """
+    import os
     layout = cell.layout()
+    name = "sky130_fd_sc_hd__" + kind
     kit = layout.cell(name)
     if kit is None:
         source = db.Layout()
-        source.read(library or _kit_gds())
+        source.read(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"))
         kit = layout.create_cell(name)
         kit.copy_tree(source.cell(name))
     cell.insert(db.CellInstArray(kit.cell_index(), db.Trans(round(snap(x) * 1000), round(snap(y) * 1000))))
+    width, offsets = KIT_PINS[kind]
     pins = {}
-    names = {}
-    for shape in kit.shapes(layout.find_layer(67, 5)).each():
-        if shape.is_text():
-            names.setdefault(shape.text.string, []).append((shape.text.x / 1000, shape.text.y / 1000))
-    for pin, spots in names.items():
-        if pin in ("VGND", "VPWR"):
-            continue
-        spots = [spot for spot in spots if 0.54 <= spot[1] <= 2.18] or spots
-        cx, cy = min(spots, key=lambda spot: abs(spot[1] - 1.19))
-        centred(cell, "mcon", x + cx, y + cy, 0.17)
-        shift = 0.045 if cy < 0.54 else -0.045 if cy > 2.18 else 0
-        centred(cell, "m1", x + cx, y + cy + shift, 0.29, 0.32)
-        pins[pin] = (snap(x + cx), snap(y + cy + shift))
-    pins["width"] = snap((kit.bbox().width() - 380) / 1000)
-    pins["VGND"] = (snap(x + 0.23), snap(y))
-    pins["VPWR"] = (snap(x + 0.23), snap(y + 2.72))
-    return pins
-
-
-def _kit_gds():
-    import os
-    return os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
+    for pin, (px, py) in offsets.items():
+        centred(cell, "mcon", x + px, y + py, 0.17)
+        centred(cell, "m1", x + px, y + py, 0.26, 0.32)
+        pins[pin] = (snap(x + px), snap(y + py))
+    return pins, width

@@ -203,6 +203,37 @@ def test_stability_withholds_a_swapped_sign(tmp_path):
     assert "pm_diff_deg" not in figures
 
 
+def instances(path):
+    """{instance: (nodes, subcircuit)} of the X lines in a SPICE file, continuations joined, in lower case."""
+    text = re.sub(r"\n\+", " ", path.read_text().lower())
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("x"):
+            found[fields[0]] = (fields[1:-1], fields[-1])
+    return found
+
+
+def test_stability_blocks_are_wired_as_in_the_core():
+    core = instances(ROOT / "circuits" / "core.sp")
+    bench = instances(ROOT / "benches" / "stability.sp")
+    breaks = {"oap": "outp", "oan": "outn", "cmd": "cmg"}
+    joined = {}
+    for name in ("xota", "xa", "xb"):
+        inside, model = core[name]
+        nodes, used = bench[name]
+        assert used == model and len(nodes) == len(inside), name
+        for net, node in zip(inside, nodes):
+            node = breaks.get(node, node)
+            assert joined.setdefault(net, node) == node, f"{name}: {net} on {node} and {joined[net]}"
+
+    # the loops open at the OTA's own outputs and CMFB drive, and nowhere else
+    ota = bench["xota"][0]
+    assert ota[2:4] == ["oap", "oan"] and ota[4:6] == ["outp", "outn"]
+    assert ota[20:22] == ["cmd", "cmg"]
+    assert all(node not in breaks for name in ("xa", "xb") for node in bench[name][0])
+
+
 # ---------------------------------------------------------------------------
 # core_gain: a transconductor whose gain moves with speed and output level
 
@@ -211,8 +242,10 @@ GAIN_TOY = """toy transconductor for the core_gain deck
 vdd vdd 0 {{vdd}}
 vcm vcm 0 {{vcm}}
 vfast fast 0 0
-vdrp outp oap dc 0 ac 0.5
-vdrn outn oan dc 0 ac 0.5 180
+vdrp drvp 0 dc 0 ac 0.5
+vdrn drvn 0 dc 0 ac 0.5 180
+cdrp drvp sump 1
+cdrn drvn sumn 1
 vpinp pinp 0 {{vcm}}
 vpinn pinn 0 {{vcm}}
 lpinp pinp outp 1e15
@@ -223,14 +256,20 @@ lsump setp sump 1e15
 lsumn setn sumn 1e15
 vsink sink 0 0.8
 lsink sink cmg 1e15
-vcmd cmg cmd 0
 ccmg cmg 0 0.1p
-bop 0 oap i='(gms + (gmf-gms)*v(fast)/vdd)*(1 + slope*v(outp,outn))/2*v(sumn,sump) - gc*(v(cmg)-c0) + ioff'
-bon 0 oan i='-(gms + (gmf-gms)*v(fast)/vdd)*(1 + slope*v(outp,outn))/2*v(sumn,sump) - gc*(v(cmg)-c0)'
-rop oap vcm {{rout}}
-ron oan vcm {{rout}}
-cop oap 0 1p
-con oan 0 1p
+
+* The gain follows the output level through the pin sources, which are still at AC, because a gain read from
+* the outputs themselves would add an output conductance to the small-signal model.
+bop 0 outp i='(gms + (gmf-gms)*v(fast)/vdd)*(1 + slope*v(pinp,pinn))/2*v(sumn,sump) - gc*(v(cmg)-c0) + ioff'
+bon 0 outn i='-(gms + (gmf-gms)*v(fast)/vdd)*(1 + slope*v(pinp,pinn))/2*v(sumn,sump) - gc*(v(cmg)-c0)'
+rop outp vcm {{rout}}
+ron outn vcm {{rout}}
+cop outp 0 1p
+con outn 0 1p
+
+* CMFB sense onto the sinks' gate, which closes the common-mode loop at AC
+csensep outp cmg 0.1p
+csensen outn cmg 0.1p
 cfp outp sump 0.4p
 cfn outn sumn 0.4p
 csp sump 0 0.4p

@@ -312,9 +312,19 @@ figure of merit of about 1.0 pJ per conversion step at 333 kS/s.
 Layout
 ------
 
-The drawn core is 69,744 um2 (the OTA 15,456 um2 and each array 9,052 um2), DRC clean and LVS matched in
-`signoff/core.toml`. Each array's 16 MIM units sit in common centroid with a ring of dummies, the two arrays are
-mirrored about the OTA, and the OTA's pairs and mirrors are interdigitated or common centroid with dummies. The
-sequencer, placed and routed apart by the OpenROAD flow, is 2,495 um2 of cells in a 7,710 um2 block.
+The drawn core is 53,634 um2 (the OTA 14,577 um2 and each array 9,052 um2), DRC clean and LVS matched in
+`signoff/core.toml`. Each array's 16 MIM units sit in common centroid with a ring of dummies, and the two arrays are
+mirrored about the OTA. The OTA is drawn as rows of devices over channels of met3 tracks, joined by met4 trunks, all
+at coordinates written in `layout/core.py`. From the bottom up it holds the switch drivers, an n-well guard on VDD,
+the CMFB switches and capacitors, the output rows (sinks and cascodes), the folding sources and bias, the storage
+switches, the storage capacitors in a p+ ring, and the input and nulling pairs in a p+ ring. No output track or
+trunk runs past a summing or storage track, and the loop wires (OTA output to the bus and the nulling sense, CMFB
+drive to the sinks' gate) are drawn in the core.
+
+The standard cells of the core have their ground and supply on pins of their own, DVSS and DVDD. Their body is the
+p substrate, which is tapped only to VSS, so extraction keeps DVSS apart from VSS without a substrate cut, and the
+cells' n-wells are tapped to DVDD. circuits/adc_core.sp joins DVDD to VDD and DVSS to VSS, and an integrator can
+bring them out apart. The sequencer, placed and routed apart by the OpenROAD flow, is 2,495 um2 of cells in a
+7,710 um2 block.
 
 .. image:: layout_core.png

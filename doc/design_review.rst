@@ -241,14 +241,17 @@ sequencer and the flow) against the waveforms and netlists of a clean-clone run 
      - Tracks ordered so that no stub of the storage switches crosses a summing-node track; the coupling script
        prints each summing node's coupling to its own output less that to the opposite one.
      - coupling figures from the extracted netlist; residue on the extracted core
-     - open: the core is still the one drawn before this reading
+     - run: sum_cross_ff 0.000 fF (0.30 before), coupling bench of signoff/core.toml; residue on the extracted
+       core 0.063% (tt), 0.042% (ss_hot, ss_cold), 0.095% (ff_cold), set by phase 1, against the 0.05% aim
+       (pending); runs of commit 5b1a7dd
    * - 26
      - The storage nodes couple 1.1 fF to their outputs, six times the 0.18 fF that row 12 allows on 0.6 pF, and
        core_gain reads 85.7 dB extracted against 88.4 dB on the schematic at tt.
      - margin of core_gain and residue
      - Storage nets moved away from the output tracks and shielded by VSS.
      - the same coupling figures; core_gain extracted within 1 dB of the schematic
-     - open, with row 25
+     - run: store_out_ff 0.0515 fF; core_gain 89.38 dB extracted against 88.44 dB on the schematic at tt, 83.10
+       against 82.06 dB at ss_cold (runs of commit 5b1a7dd)
    * - 27
      - No guard ring is drawn, and one VSS serves the input and nulling pairs, the tail, the storage capacitors
        and the 41 standard cells of the drivers.
@@ -256,14 +259,16 @@ sequencer and the flow) against the waveforms and netlists of a clean-clone run 
      - p+ rings on VSS around the pairs and the storage capacitors, the cells' ground and supply on pins of their
        own, an n-well guard between the driver rows and the analog rows.
      - LVS with the new pins; the layout picture
-     - open, with row 25
+     - run: LVS of core, ota and cap_array matched with DVDD and DVSS apart from VDD and VSS (signoff/core.toml,
+       commit 5b1a7dd); the cells' body stays on VSS, so no substrate cut is drawn
    * - 28
      - layout/ has grown to a channel router, a cell placer, a pin finder and a track packer, and row 25 came out
        of the router's track order rather than a decision.
      - the drawing is not the short fixed-coordinate script that the plan asks for
      - One primitive module and fixed coordinates for every row, track and cell.
      - the script's length and a reading of it
-     - open, with row 25
+     - run: layout/core.py 826 lines and layout/devices.py 328, 1,154 in all against 1,695 before, so the aim of
+       well under half is missed; no router, placer, pin finder or track packer is left
    * - 29
      - Every conversion input sits at a code centre, so up to 0.5 LSB of transfer error moves no code, and the
        solver shortcuts were taken because no code moved.
@@ -323,11 +328,12 @@ sequencer and the flow) against the waveforms and netlists of a clean-clone run 
      - the stability bench's own print
      - open
    * - 36
-     - The loop wires (OAP to OUTP, OAN to OUTN, CMD to CMG) are joined only in the top netlist.
+     - The loop wires (the OTA's outputs to the bus, CMD to CMG) are joined only in the top netlist.
      - missing parasitics on the outputs
      - Drawn inside the core.
      - LVS and the extracted netlist
-     - open, with row 25
+     - run: drawn in the core, where LVS matches the core with one OUTP, one OUTN and one CMG net (commit
+       5b1a7dd); the stability bench now opens the loops between the separately extracted OTA and arrays
    * - 37
      - A whole run cost 193 CPU-minutes of ngspice on 8 cores and 133 minutes of CI on 2 cores, and conv_fast
        and agree simulated the same 16 inputs at every corner.

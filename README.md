@@ -212,7 +212,7 @@ extracted core; see the simulation cost above. Runs outside CI are make targets:
 | Folder | Contents |
 |---|---|
 | circuits/ | one block a file: ota, cap_array, comparator, thresholds, bias, clock_phases; core and adc_core hold wiring only |
-| layout/ | the klayout.db drawing of the core: device functions, the OTA, and the arrays with the core's top cell |
+| layout/ | the klayout.db drawing of the core at fixed coordinates: devices.py (device, tap, MIM and cell primitives with the layer table) and core.py (the arrays, the OTA and the core's top cell) |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | model/ | the real-number SystemVerilog model of the loop, which drives the sequencer through its comparator pins |
 | flow/ | the OpenROAD flow of the sequencer on sky130_fd_sc_hd: configuration, SDC and the script that runs it |

@@ -415,6 +415,28 @@ Summing-node wiring of 46 fF (three attempts, open)
   signoff/pending with 24.4 fF. The extra 4 fF lowers the feedback factor by about 1%, which the residue figures
   below include.
 
+Residue of the redrawn core (open)
+  The residue bench on the extracted core (`signoff sim signoff/adc.toml residue`, commit 5b1a7dd) against the
+  0.05% aimed at:
+
+  ======================  ================  ================  ================
+  Run                     err_pct           A constant        B constant
+  ======================  ================  ================  ================
+  tt                      0.063%            -0.012%           0.001%
+  ss_hot                  0.042%            -0.004%           0.006%
+  ss_cold                 0.042%            -0.009%           -0.002%
+  ff_cold                 0.095%            -0.021%           -0.001%
+  tt, 8 mismatch samples  0.047 to 0.110%   -0.051 to 0.055%  -0.033 to 0.029%
+  ======================  ================  ================  ================
+
+  Both arrays' slopes are +0.017 to +0.019% at tt. Every phase but the first lies within 0.024% at tt, and phase 1
+  (the hold of the input sample) carries -0.038 and -0.041% at +/-0.149 V, -0.063% at -0.595 V and -0.001% at
+  +0.595 V, a common part with a part that grows with the input, so the phase 1 error described above, not a
+  coupling, sets the figure. In conv_fast the same phase gives the
+  transfer error a -0.21 LSB offset at mid-scale (-0.448 LSB at -0.598 V at tt). Removing the eight cross
+  capacitors from the first cut's netlist had given 0.041% at tt, which the redrawn core does not reach, so a part
+  of phase 1's error came with the redraw. The three rows of these aims are in signoff/pending after one attempt.
+
 Model
 -----
 
@@ -918,6 +940,52 @@ Fifth attempt: every shortcut against the transfer error
 
 Every shortcut moves the transfer error by 0.025 LSB at most, within the 0.05 LSB allowed, so all are kept. The
 wake, ramp and power decks carry the conv_fast settings and were not run both ways again.
+
+On the redrawn core
+  The shortcuts were run both ways again on the extracted netlist of the redrawn core (commit 5b1a7dd), with
+  `signoff sim` of the convert, conv_slow and residue benches at tt and ss_cold, one setting changed at a time in a
+  copy of the deck. Up to 16 runs shared the 8 cores, so only the timepoints compare. Every input converted to the
+  same code in every run. The xtrtol=1 runs of the conversion decks were not repeated, because they cost three to
+  four times a run as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 14 12 36
+
+   * - Run, against the deck as it stands
+     - Corner
+     - Points
+     - Largest move of a conversion's transfer error
+   * - conv_fast as it stands: trap, bypass, xtrtol=28, 10 ns
+     - tt and ss_cold
+     - 29,909 and 30,082
+     - (worst transfer error 0.448 and 0.364 LSB)
+   * - gear without bypass
+     - tt and ss_cold
+     - 45,690 and 44,721
+     - 0.019 and 0.022 LSB
+   * - 2 ns maximum step
+     - tt and ss_cold
+     - 47,663 and 47,474
+     - 0.038 and 0.012 LSB
+   * - conv_slow as it stands: trap, bypass, xtrtol=28, 40 ns
+     - tt and ss_cold
+     - 18,028 and 18,267
+     - (worst transfer error 0.337 and 0.307 LSB)
+   * - gear without bypass
+     - tt and ss_cold
+     - 25,968 and 25,709
+     - 0.022 and 0.009 LSB
+   * - 10 ns maximum step
+     - tt and ss_cold
+     - 32,782 and 33,005
+     - 0.034 and 0.010 LSB
+   * - residue without bypass, gear kept
+     - tt and ss_cold
+     - 12,576 and 12,220 (12,599 and 12,228 as it stands)
+     - every phase within 0.0014 and 0.0005%
+
+Every shortcut stays within the 0.05 LSB and 0.005% a phase allowed, so all are kept.
 
 Transfer error at the slow speed
   conv_slow's transfer error at tt is not a line in the input: -0.072 LSB at -0.598 V, -0.222 LSB at -0.301 V and

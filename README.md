@@ -34,8 +34,8 @@ The core (the OTA and both arrays with their switches and drivers) is drawn by `
 in `signoff/core.toml`, and every converter bench of `signoff/adc.toml` simulates its extracted netlist (capacitance
 only); the comparators, thresholds, bias and phase generator stay schematics, and the sequencer runs as RTL in
 Icarus inside ngspice. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and
-ff_cold (1.98 V, -40 C). The table gives every row of the specification, and the project's own rows, from the CI
-run of commit 68a09e8 on a clean clone (`.ci/run` on all eight cores of this machine). signoff's own table labels
+ff_cold (1.98 V, -40 C). The table gives every row of the specification, and the project's own rows, from the run of
+commit 205e4dd on a clean clone (`.ci/run` held to six cores of this machine, see Simulation cost). signoff's own table labels
 every row of the models configuration "met on the schematic", although the core in those benches is the extracted
 one.
 
@@ -47,39 +47,47 @@ alternate between the ends of the range, so that a memory from one conversion to
 
 | Row | Limit | Worst (corner) | tt | Source |
 |---|---|---|---|---|
-| conv_fast_tt, conv_fast: code error, 16 DC inputs, 333 kS/s | 1 LSB at tt, 2 LSB | 1 LSB (ss_cold, 384 for 383 at -0.1506 V), 0 at the others | 0 LSB | extracted, conv_fast |
-| conv_fast_fine_tt, conv_fast_fine: transfer error, the same conversions | 1 LSB at tt, 2 LSB | 0.432 LSB (ff_cold) | 0.350 LSB | extracted, conv_fast |
+| conv_fast_tt, conv_fast: code error, 16 DC inputs, 333 kS/s | 1 LSB at tt, 2 LSB | 1 LSB (ss_cold, 384 for 383 at -0.1506 V; ff_cold, four codes 1 low below -0.29 V), 0 at tt and ss_hot | 0 LSB | extracted, conv_fast |
+| conv_fast_fine_tt, conv_fast_fine: transfer error, the same conversions | 1 LSB at tt, 2 LSB | 0.612 LSB (ff_cold) | 0.448 LSB | extracted, conv_fast |
 | conv_slow_tt, conv_slow: code error, 8 DC inputs, 41.7 kS/s | 1 LSB at tt, 2 LSB | 0 LSB | 0 LSB | extracted, conv_slow |
-| conv_slow_fine_tt, conv_slow_fine: transfer error, the same conversions | 1 LSB at tt, 2 LSB | 0.378 LSB (ff_cold) | 0.222 LSB | extracted, conv_slow |
-| residue: residue error at the end of each phase | 0.15% | 0.097% (ff_cold) | 0.066% | extracted, residue |
-| residue_mismatch: the same, 8 fixed-seed samples at tt | 0.15% | 0.105% (sample 8) | 0.066 to 0.105% | extracted, residue |
+| conv_slow_fine_tt, conv_slow_fine: transfer error, the same conversions | 1 LSB at tt, 2 LSB | 0.483 LSB (ff_cold) | 0.337 LSB | extracted, conv_slow |
+| residue: residue error at the end of each phase | 0.15% | 0.095% (ff_cold) | 0.063% | extracted, residue; 0.042% at ss_hot and ss_cold |
+| residue_mismatch: the same, 8 fixed-seed samples at tt | 0.15% | 0.110% (sample 8) | 0.047 to 0.110% | extracted, residue |
 | pm_diff: differential loop phase margin, both speeds | 60 deg | 81.3 deg (ss_cold, FAST = 1) | 86.1 deg | extracted core with the bias block, stability, opened at the core's pins in both hold configurations and auto-zero |
 | pm_cm: common-mode loop phase margin, both speeds | 60 deg | 87.8 deg (ff_cold, FAST = 0) | 87.9 deg | the same |
 | startup: reference current 2 us after a supply ramp or enable | 95 to 105% | 100.0% | 100.0% | schematic bias, startup |
-| power_fast, power_slow: supply power at mid-scale | 300 and 75 uW | 275.5 and 44.2 uW | the same | extracted, power, tt |
+| power_fast, power_slow: supply power at mid-scale | 300 and 75 uW | 274.0 and 44.0 uW | the same | extracted, power, tt |
 | wake: enable to the first code within the corner's limit, worst EN phase | 5 us | 4.59 us (ss_cold) | 4.38 us | extracted, wake; the first conversion's transfer error 0.095 to 0.270 LSB |
 | ramp_conv: code error after a 10 us supply ramp with EN high | 1 LSB | 0 LSB | 0 LSB | extracted, ramp, tt and ss_cold |
-| inl_model: INL over a full ramp | 1 LSB | 0.120 LSB (ss_cold), DNL 0.063 LSB | not run | model, model_ramp, ss_hot (0.050 LSB) and ss_cold |
-| model_agree: model codes against transistor codes | 1 LSB | 1 LSB (ss_cold, at -0.1506 V), 0 LSB at the others | 0 LSB | model and extracted, conv_fast |
-| model_fine: model's transfer estimate against the transistors' | 0.1 LSB | 0.119 LSB (ss_cold), not met, pending | 0.053 LSB | model and extracted, conv_fast; 0.031 ss_hot, 0.055 ff_cold |
+| inl_model: INL over a full ramp | 1 LSB | 0.098 LSB (ss_cold) | not run | model, model_ramp, ss_hot (0.050 LSB) and ss_cold |
+| model_agree: model codes against transistor codes | 1 LSB | 1 LSB (ss_cold at -0.1506 V, ff_cold at three inputs below -0.29 V), 0 LSB at tt and ss_hot | 0 LSB | model and extracted, conv_fast |
+| model_fine: model's transfer estimate against the transistors' | 0.1 LSB | 0.094 LSB (ss_cold) | 0.068 LSB | model and extracted, conv_fast; 0.021 ss_hot, 0.044 ff_cold |
 | sequencer_bench, sequencer_reset | 0 and 0 | 0 failures in 2,098 codes, 0 unknown outputs | | Icarus, sequencer |
 | flow_setup_slow, flow_hold_slow | 0 ns | 2.608 and 0.768 ns | | OpenROAD flow of the sequencer |
 | flow_setup_fast, flow_hold_fast | 0 ns | 4.356 and 0.205 ns | | the same |
 | flow_violations | 0 | 0 | | the same |
-| noise (stretch): input-referred noise | 0.35 LSB | 0.179 LSB (ss_hot) | 0.174 LSB | estimate from .noise, schematic OTA |
-| powerdown (stretch): supply current with EN low | 50 nA | 12.9 nA | 12.9 nA | extracted, powerdown, tt |
-| core_area (stretch): drawn core | none | 69,744 um2 (OTA 15,456, each array 9,052) | | LVS of signoff/core.toml |
-| core_gain: OTA open-loop gain at +/-0.6 V output, in a hold | 71 dB | 82.1 dB (ss_cold) | 85.7 dB | extracted core, signoff/core.toml |
+| noise (stretch): input-referred noise | 0.35 LSB | 0.176 LSB (ss_hot) | 0.152 LSB | estimate from .noise, extracted OTA |
+| powerdown (stretch): supply current with EN low | 50 nA | 12.4 nA | 12.4 nA | extracted, powerdown, tt |
+| core_area (stretch): drawn core | none | 53,634 um2 (OTA 14,577, each array 9,052) | | LVS of signoff/core.toml |
+| core_gain: OTA open-loop gain at +/-0.6 V output, in a hold | 71 dB | 83.1 dB (ss_cold) | 89.4 dB | extracted core, signoff/core.toml; 84.4 dB ss_hot, 90.2 dB ff_cold |
+| sum_cross: each summing node's coupling to its own output less that to the opposite one | 0.03 fF | 0.000 fF | | extracted core, coupling bench of signoff/core.toml |
+| store_out: each storage node's coupling to both outputs | 0.18 fF | 0.0515 fF | | the same |
+| sum_total: each summing node's wiring capacitance | 20 fF | 24.38 fF (SUMP), not met after three attempts, pending | | the same |
+| residue_drawn: residue error, aim of the redrawn core | 0.05% | 0.095% (ff_cold), not met, pending | 0.063% | extracted, residue |
+| residue_mismatch_drawn: the same, 8 samples at tt | 0.07% | 0.110% (sample 8), not met, pending | | extracted, residue |
+| conv_fast_fine_drawn: transfer error at tt, aim of the redrawn core | 0.25 LSB | 0.448 LSB, not met, pending | 0.448 LSB | extracted, conv_fast |
 
 Two figures come from the comparators' decisions in the running loop, which lie away from their block-run trip
 points (design review row 31, still open). At ss_cold, in the first conversion after power-up of conv_fast's second
 run, -0.1506 V gave d1 = 0 and then d2 = 0 for a residue of -0.301 V, where B's lower trip point lies at -147 mV;
 the residues left the range and the code came out 384 for 383, within the corner's 2 LSB. Near +/-Vref/4 the model,
-which takes the block-run trip points, follows another decision path to the same code, and its transfer estimate
-then differs from the transistors' by up to 0.119 LSB at ss_cold, over model_fine's 0.1 LSB (0.053 LSB at tt). An
-ideal parameter file would differ by the transistors' whole transfer error (0.27 to 0.43 LSB), so the row tells a
-fitted model from none at every corner. The model's residues miss the transistors' by 0.12 to 0.36 mV (misfit_mv)
-on the 16 conversions it is not fitted on, and by 1.07 mV at ss_cold, where the conversion above leaves the range.
+which takes the block-run trip points, can follow another decision path to the same code, and its transfer estimate
+then differs from the transistors' most at ss_cold (0.094 LSB, within model_fine's 0.1 LSB; 0.119 LSB on the core
+drawn before). An ideal parameter file differs by the transistors' whole transfer error (0.33 to 0.61 LSB), so the
+row tells a fitted model from none at every corner. The model's residues miss the transistors' by 0.11 to 0.38 mV
+(misfit_mv) on the 16 conversions it is not fitted on, and by 1.21 mV at ss_cold, where the conversion above leaves
+the range. At ff_cold the input hold's offset of -0.75 mV (the model's offset_in_mv) puts four negative inputs one
+code low, within the corner's 2 LSB.
 
 The sequencer's flow adds 15.4 uW at typical (OpenROAD's estimate from the routed block with the port
 activity of eight conversions), so the macro draws about 291 uW at 333 kS/s; the power rows above
@@ -105,10 +113,13 @@ fix are in `doc/failures.rst`, `doc/design_review.rst` keeps the review's cases 
 
 The residue error per phase splits by the decision before it (err_after_dac_pct and err_after_zero_pct). The memory
 from one phase to the next that the first cut had (0.9 mV after a +1 or -1 decision) is gone since the OTA's inputs
-are tied to VCM in every non-overlap gap. The largest remaining error on the extracted core is in phase 1, the hold
-of the input sample. Halving the summing-plate switches took it from 0.132% to 0.101% at ff_cold (0.097% with the
-cheaper deck settings of commit fe609a6), and the rest of it is still open (doc/failures.rst). Each array's constant and slope error at tt: constant 0.008% and slope 0.017% (A), 0.012% and 0.015% (B) on the extracted
-core, against under 0.001% and +0.006% (A), +0.007% (B) on the schematic.
+are tied to VCM in every non-overlap gap. The redrawn core has no coupling from a summing node to an output
+(sum_cross_ff 0.000 fF, 0.30 fF before) and 0.05 fF from a storage node to the outputs (1.2 fF before). Its largest
+error is in phase 1, the hold of the input sample: -0.04% at +/-0.149 V and -0.063% at -0.595 V at tt, while every
+other phase lies within 0.024%. So the 0.05% aimed at for the redrawn core is met at ss_hot and ss_cold only, and
+the rest of phase 1's error is still open (doc/failures.rst, Redrawn core). Each array's constant and slope error
+at tt: constant -0.012% and slope 0.017% (A), 0.001% and 0.019% (B) on the extracted core, against under 0.001% and
++0.006% (A), +0.007% (B) on the schematic.
 
 ![The drawn core: array A, the OTA, array B mirrored](doc/layout_core.png)
 
@@ -120,6 +131,11 @@ The picture is made by `make layout-png` from `build/gds/core.gds`, and the data
 The aim is about 150 CPU-minutes of ngspice for a whole `signoff run` on an idle machine, with no run over 10, so
 that `.ci/run` on a 2-core machine finishes within 100 minutes of CI's 120. Three runs of `.ci/run` on a clean
 clone with nothing else running measure it:
+
+- the run of commit 205e4dd, held to six cores (`taskset -c 2-7 bash .ci/run`, empty HOME) while a 2-core run of
+  commit 2fa4514 shared the machine: `.ci/run` exited 0 in 43.6 minutes, `signoff/adc.toml` took 41.8 minutes and
+  `signoff/core.toml` 1.5; the ngspice runs add up to 206 CPU-minutes under that load. The 2-core run of the
+  redrawn core did not finish within the session, so the 2-core budget is not measured again on it;
 
 - the CI run of commit 68a09e8 on all eight cores: `signoff run signoff/adc.toml` took 23.4 minutes of wall time
   and the whole `.ci/run` 25.0; the ngspice runs add up to 144 CPU-minutes, and every child process to 154;

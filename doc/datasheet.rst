@@ -96,7 +96,8 @@ Performance
 -----------
 
 Every row of the specification, and the project's own rows on the transfer error, from the CI run of commit
-68a09e8 (`.ci/run` on a clean clone, eight cores). The transfer error is the input that the loop's decisions and
+68a09e8 (`.ci/run` on a clean clone, eight cores), on the core as drawn before the redraw; the README gives the
+same rows from the run of commit 205e4dd on the redrawn core. The transfer error is the input that the loop's decisions and
 its last residue stand for, less the applied input; it sees the fractions of an LSB that a code read at a code
 centre hides.
 "Extracted" means the converter benches with the drawn core extracted and the other blocks as schematics; "model"
@@ -313,7 +314,7 @@ Layout
 ------
 
 The drawn core is 53,634 um2 (the OTA 14,577 um2 and each array 9,052 um2), DRC clean and LVS matched in
-`signoff/core.toml`. Each array's 16 MIM units sit in common centroid with a ring of dummies, and the two arrays are
+`signoff/core.toml` (clean-clone CI run of commit 205e4dd). Each array's 16 MIM units sit in common centroid with a ring of dummies, and the two arrays are
 mirrored about the OTA. The OTA is drawn as rows of devices over channels of met3 tracks, joined by met4 trunks, all
 at coordinates written in `layout/core.py`. From the bottom up it holds the switch drivers, an n-well guard on VDD,
 the CMFB switches and capacitors, the output rows (sinks and cascodes), the folding sources and bias, the storage

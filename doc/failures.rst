@@ -363,8 +363,9 @@ Redrawn core
   The core was redrawn at fixed coordinates (`layout/core.py`). The OTA's output rows (sinks, cascodes, CMFB)
   now sit below its folding rows and its inputs and storage above them, so no output track or trunk runs past a
   summing or storage track, and the loop wires come down outside the OTA from each array's output ports, which
-  lie below its summing ports. The failures below were met on the way. Figures are from `signoff extract
-  signoff/core.toml core` and the coupling bench unless a bench is named.
+  lie below its summing ports. The failures below were met on the way. Figures are from the extracted core
+  (`signoff extract signoff/core.toml core` and the coupling bench on the development layouts that led to commit
+  5b1a7dd, whose own figures are the last of each note) unless a bench is named.
 
 Storage switch source beside its drain
   With the storage nets off the output tracks, each storage node still took 0.64 fF from its output, all of it
@@ -377,6 +378,10 @@ Ring tie on a gate stub
   The p+ ring round the input and nulling pairs was first tied to VSS from its lower side at a fixed offset,
   which put the tie's met2 over the stub of a dummy gate on nsp, and LVS found nsp on VSS. The tie moved to the
   ring's corner.
+
+Ring beside the row's tap strip
+  The ring's upper side first lay 0.1 um from the p+ tap strip of the pairs' row, under the 0.38 um psdm spacing
+  (psdm.1). The ring's upper side is now that strip itself.
 
 Ring corners and the n-well guard
   The guard ring's li sides stopped 0.165 um short of each other at the corners (li.3), and the n-well guard's
@@ -395,7 +400,8 @@ Loop wires crossing
 Core gain of 46 dB at ss_hot
   With the loop wires inside the core, core_gain drives its test signal onto the summing nodes, and the bus
   is the OTA's output. The first such run read 45.8 dB at ss_hot (84 to 90 dB at the other corners), on the
-  schematic as well as extracted. The storage nodes floated at AC as before, and at 85 C their switches'
+  schematic as well as extracted (`signoff sim signoff/core.toml core_gain --corner ss_hot`, with and without
+  --schematic, on the layout of commit 5b1a7dd). The storage nodes floated at AC as before, and at 85 C their switches'
   leakage, now between the storage node and the moving output, let them follow the output above 10 Hz, which
   closed the nulling loop. A storage node cannot move through that leakage in a 250 ns hold (0.6 pF against about
   a nanosiemens), so the bench now holds the storage nodes at VCM, as model_gain already did, and the output's

@@ -51,7 +51,8 @@ VREFP      analog in 1.2 V from the chip's reference buffer
 VREFN      analog in 0.6 V from the chip's reference buffer
 VCM        analog in 0.9 V from the chip's reference buffer
 CLK        in        2 MHz (FAST = 1) or 250 kHz (FAST = 0), 50% duty cycle
-EN         in        1 converts, 0 is power-down; asynchronous
+EN         in        1 converts, 0 powers down all that runs on VDD (the threshold ladder
+                     stays on); asynchronous
 FAST       in        speed select, changed only while EN = 0
 CODE[9:0]  out       offset binary, registered on the rising CLK edge that starts phase 11
 VALID      out       high for one clock period after each new CODE
@@ -95,11 +96,12 @@ resets the sequencer at once, so a conversion that EN interrupts gives no VALID.
 Performance
 -----------
 
-Every row of the specification, and the project's own rows on the transfer error, from the CI run of commit
-68a09e8 (`.ci/run` on a clean clone, eight cores), on the core as drawn before the redraw; the README gives the
-same rows from the run of commit 205e4dd on the redrawn core. The transfer error is the input that the loop's decisions and
-its last residue stand for, less the applied input; it sees the fractions of an LSB that a code read at a code
-centre hides.
+Every row of the specification, and the project's own rows on the transfer error, from the run of commit 205e4dd
+(`.ci/run` on a clean clone, held to six cores), on the core as it ships. The phase margins, the wake's
+first-conversion error and the INL at ss_hot and DNL come from `signoff sim` runs of the stability, wake and
+model_ramp benches on commit 8d7eb53, which has the same circuits, benches and layout. The transfer error is the
+input that the loop's decisions and its last residue stand for, less the applied input; it sees the fractions of
+an LSB that a code read at a code centre hides.
 "Extracted" means the converter benches with the drawn core extracted and the other blocks as schematics; "model"
 means the real-number model with parameters from block runs on the extracted core at the same corner.
 
@@ -114,13 +116,13 @@ means the real-number model with parameters from block runs on the extracted cor
      - Source
    * - Code error, 16 DC inputs, 333 kS/s
      - 1 LSB at tt, 2 LSB
-     - 1 LSB (ss_cold)
+     - 1 LSB (ss_cold, ff_cold)
      - 0 LSB
-     - extracted, conv_fast, four corners
+     - extracted, conv_fast, four corners; 0 LSB at ss_hot
    * - Transfer error, the same conversions
      - 1 LSB at tt, 2 LSB
-     - 0.432 LSB (ff_cold)
-     - 0.350 LSB
+     - 0.612 LSB (ff_cold)
+     - 0.448 LSB
      - extracted, conv_fast, four corners
    * - Code error, 8 DC inputs, 41.7 kS/s
      - 1 LSB at tt, 2 LSB
@@ -129,28 +131,28 @@ means the real-number model with parameters from block runs on the extracted cor
      - extracted, conv_slow, four corners
    * - Transfer error, the same conversions
      - 1 LSB at tt, 2 LSB
-     - 0.378 LSB (ff_cold)
-     - 0.222 LSB
+     - 0.483 LSB (ff_cold)
+     - 0.337 LSB
      - extracted, conv_slow, four corners
-   * - Residue error at the end of each phase
+   * - Residue error of each phase, read 2 ns before the CLK edge that ends it
      - 0.15%
-     - 0.097% (ff_cold)
-     - 0.066%
-     - extracted, residue, four corners
+     - 0.095% (ff_cold)
+     - 0.063%
+     - extracted, residue, four corners; 0.042% at ss_hot and ss_cold
    * - Residue error, 8 mismatch samples
      - 0.15%
-     - 0.105% (sample 8)
-     - 0.066 to 0.105%
+     - 0.110% (sample 8)
+     - 0.047 to 0.110%
      - extracted, residue, fixed seeds at tt
    * - Differential loop phase margin
      - 60 deg
-     - 81.3 deg (ss_cold, FAST = 1)
-     - 86.1 deg
+     - 81.5 deg (ss_cold, FAST = 1)
+     - 85.8 deg
      - extracted core with the bias block, stability, both speeds, both hold configurations and auto-zero
    * - Common-mode loop phase margin
      - 60 deg
-     - 87.8 deg (ff_cold, FAST = 0)
-     - 87.9 deg
+     - 87.2 deg (ff_cold, FAST = 0)
+     - 87.4 deg
      - the same
    * - Reference current 2 us after a supply ramp or enable
      - 95 to 105%
@@ -159,19 +161,19 @@ means the real-number model with parameters from block runs on the extracted cor
      - schematic bias, startup, four corners, both speeds
    * - Supply power, 333 kS/s, mid-scale
      - 300 uW
-     - 275.5 uW
-     - 275.5 uW
+     - 274.0 uW
+     - 274.0 uW
      - extracted, power, tt
    * - Supply power, 41.7 kS/s, mid-scale
      - 75 uW
-     - 44.2 uW
-     - 44.2 uW
+     - 44.0 uW
+     - 44.0 uW
      - extracted, power, tt
    * - Enable to the first code within the corner's limit, worst EN phase
      - 5 us
      - 4.59 us (ss_cold)
      - 4.38 us
-     - extracted, wake, four corners; first conversion's transfer error 0.095 to 0.270 LSB
+     - extracted, wake, four corners; first conversion's transfer error 0.183 to 0.502 LSB
    * - Code error after a 10 us supply ramp with EN high
      - 1 LSB
      - 0 LSB
@@ -179,19 +181,19 @@ means the real-number model with parameters from block runs on the extracted cor
      - extracted, ramp, tt and ss_cold
    * - INL over a full ramp
      - 1 LSB
-     - 0.120 LSB (ss_cold)
+     - 0.098 LSB (ss_cold)
      - not run
-     - model, model_ramp, ss_hot (0.050 LSB) and ss_cold; DNL 0.063 LSB worst
+     - model, model_ramp, ss_hot (0.043 LSB) and ss_cold; DNL 0.063 LSB worst
    * - Model codes against transistor codes, 16 DC inputs
      - 1 LSB
-     - 1 LSB (ss_cold)
+     - 1 LSB (ss_cold, ff_cold)
      - 0 LSB
-     - model and extracted, conv_fast, four corners; 0 LSB at tt, ss_hot and ff_cold
+     - model and extracted, conv_fast, four corners; 0 LSB at ss_hot
    * - Model transfer estimate against the transistors'
      - 0.1 LSB
-     - 0.119 LSB (ss_cold), not met
-     - 0.053 LSB
-     - model and extracted, conv_fast, four corners; 0.031 (ss_hot) and 0.055 LSB (ff_cold)
+     - 0.094 LSB (ss_cold)
+     - 0.068 LSB
+     - model and extracted, conv_fast, four corners; 0.021 (ss_hot) and 0.044 LSB (ff_cold)
    * - Sequencer testbench failures
      - 0
      - 0
@@ -219,17 +221,17 @@ means the real-number model with parameters from block runs on the extracted cor
      - the same
    * - Input-referred noise (stretch)
      - 0.35 LSB
-     - 0.179 LSB (ss_hot)
-     - 0.174 LSB
-     - estimate from .noise, schematic OTA with kit capacitors for the arrays
-   * - Power-down supply current (stretch)
+     - 0.176 LSB (ss_hot)
+     - 0.152 LSB
+     - estimate from .noise, extracted OTA with kit capacitors for the arrays
+   * - VDD current with EN low (stretch)
      - 50 nA
-     - 12.9 nA
-     - 12.9 nA
+     - 12.4 nA
+     - 12.4 nA
      - extracted, powerdown, tt
    * - Core area (stretch)
      - none
-     - 69,744 um2
+     - 53,634 um2
      -
      - LVS of the drawn core
 
@@ -240,9 +242,9 @@ The converter's INL and DNL come from the real-number model over a full ramp (16
 parameters from block runs on the extracted core at the same corner. INL is taken against the straight line through
 the first and last code transitions. The hold of the input sample, which carries the largest residue error on the
 extracted core, has a ratio and offset of its own in the model. On the 16 DC inputs at 333 kS/s the model's
-transfer estimate lies within 0.055 LSB of the transistors' at tt, ss_hot and ff_cold, and within 0.119 LSB at
+transfer estimate lies within 0.068 LSB of the transistors' at tt, ss_hot and ff_cold, and within 0.094 LSB at
 ss_cold, where the comparators' decisions in the loop near +/-Vref/4 differ from the trip points that the model
-takes from its block run; an ideal model would differ by the transistors' whole transfer error, 0.27 to 0.43 LSB.
+takes from its block run; an ideal model would differ by the transistors' whole transfer error, 0.33 to 0.61 LSB.
 The plot is from the CI run of commit fe609a6, before the input hold had terms of its own.
 
 .. image:: inl_dnl.png
@@ -250,9 +252,13 @@ The plot is from the CI run of commit fe609a6, before the input hold had terms o
 Residue error per phase
 -----------------------
 
-The residue error is the difference between each phase's residue, read 2 ns before the phase ends, and 2 r - d Vref
-from the previous residue, as a share of the full-scale residue (1.2 V). Phase 1, the hold of the input sample,
-carries the largest error on the extracted core.
+The residue error is the difference between each phase's residue and 2 r - d Vref from the previous residue, as a
+share of the full-scale residue (1.2 V). Each residue is read 2 ns before the CLK edge that ends its phase, ahead
+of the early edge (P1E or P2E) on which the next array samples it. Read later, 2 ns before P1 or P2 falls, the
+output already carries the kick of the next array's summing plates opening on the early edge, which the next
+array does not sample. Phase 1, the hold of the input sample, carries the largest error on
+the extracted core. The plot is from `signoff sim signoff/adc.toml residue --corner tt --samples 0` on the
+extracted core of commit 5b1a7dd, whose residue figures are those of commit 205e4dd.
 
 .. image:: residue_phases.png
 
@@ -276,15 +282,15 @@ Power
      - 41.7 kS/s
      - Source
    * - Analog blocks and phase generator
-     - 275.5 uW
-     - 44.2 uW
+     - 274.0 uW
+     - 44.0 uW
      - extracted, power bench, tt, mid-scale input
    * - Sequencer
      - 15.4 uW
      - about 1.9 uW
      - OpenROAD estimate at typical from the routed block, flow bench
-   * - Power-down supply current
-     - 12.9 nA
+   * - VDD current with EN low
+     - 12.4 nA
      -
      - extracted, powerdown bench, tt
    * - Reference current from VREFP
@@ -297,18 +303,21 @@ Power
      -
      - the same
 
-The sequencer's power at 41.7 kS/s is scaled from the 333 kS/s figure by the clock, since it is nearly all
-switching power. Most of the reference current is the DC current of the threshold ladder between VREFP and VREFN.
+Most of the reference current is the DC current of the threshold ladder, 100 kOhm from VREFP to VREFN with no
+switch. With EN low only VDD is powered down, and the threshold ladder keeps drawing this current from VREFP into
+VREFN. The sequencer's power at 41.7 kS/s is scaled from the 333 kS/s figure by the clock, since it is nearly all
+switching power.
 
 Noise
 -----
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise figure is an
-estimate from .noise on the schematic OTA: the OTA and switch noise of one hold phase, referred to the input through the gain of two
-per phase, and the sampled kT/C of the input capacitors. It gives 0.179 LSB rms at worst (ss_hot), against 0.35 LSB. With that noise added to the
-model, a coherent sine gives SNDR 60.2 dB and ENOB 9.70 with the model and tt parameters of the CI run of commit
-fe609a6 (`make model-sine`, an estimate from the model), a
-figure of merit of about 1.0 pJ per conversion step at 333 kS/s.
+estimate from .noise on the extracted OTA with kit capacitors for the arrays: the OTA and switch noise of one hold
+phase, referred to the input through the gain of two per phase, and the sampled kT/C of the input capacitors. It
+gives 0.176 LSB rms at worst (ss_hot), against 0.35 LSB (the run of commit 205e4dd). With 0.18 LSB rms of noise
+added to the model, a coherent sine gives SNDR 60.2 dB and ENOB 9.70 with the model and
+tt parameters of the CI run of commit fe609a6 (`make model-sine`, an estimate from the model), a figure of merit
+of about 1.0 pJ per conversion step at 333 kS/s.
 
 Layout
 ------

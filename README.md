@@ -35,9 +35,11 @@ in `signoff/core.toml`, and every converter bench of `signoff/adc.toml` simulate
 only); the comparators, thresholds, bias and phase generator stay schematics, and the sequencer runs as RTL in
 Icarus inside ngspice. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and
 ff_cold (1.98 V, -40 C). The table gives every row of the specification, and the project's own rows, from the run of
-commit 205e4dd on a clean clone (`.ci/run` held to six cores of this machine, see Simulation cost). signoff's own table labels
-every row of the models configuration "met on the schematic", although the core in those benches is the extracted
-one.
+commit 205e4dd on a clean clone (`.ci/run` held to six cores of this machine, see Simulation cost). The phase
+margins, the wake's first-conversion error and inl_model's ss_hot and DNL figures come from `signoff sim` runs of
+the stability, wake and model_ramp benches on commit 8d7eb53, which has the same circuits, benches and layout.
+signoff's own table labels every row of the models configuration "met on the schematic", although the core in
+those benches is the extracted one.
 
 Every conversion input sits at a code centre, where up to half an LSB of transfer error moves no code. The
 conversion benches therefore also print the transfer error, the input that the loop's own decisions and its last
@@ -51,15 +53,15 @@ alternate between the ends of the range, so that a memory from one conversion to
 | conv_fast_fine_tt, conv_fast_fine: transfer error, the same conversions | 1 LSB at tt, 2 LSB | 0.612 LSB (ff_cold) | 0.448 LSB | extracted, conv_fast |
 | conv_slow_tt, conv_slow: code error, 8 DC inputs, 41.7 kS/s | 1 LSB at tt, 2 LSB | 0 LSB | 0 LSB | extracted, conv_slow |
 | conv_slow_fine_tt, conv_slow_fine: transfer error, the same conversions | 1 LSB at tt, 2 LSB | 0.483 LSB (ff_cold) | 0.337 LSB | extracted, conv_slow |
-| residue: residue error at the end of each phase | 0.15% | 0.095% (ff_cold) | 0.063% | extracted, residue; 0.042% at ss_hot and ss_cold |
+| residue: residue error of each phase, read 2 ns before the CLK edge that ends it, ahead of the early edge on which the next array samples it | 0.15% | 0.095% (ff_cold) | 0.063% | extracted, residue; 0.042% at ss_hot and ss_cold |
 | residue_mismatch: the same, 8 fixed-seed samples at tt | 0.15% | 0.110% (sample 8) | 0.047 to 0.110% | extracted, residue |
-| pm_diff: differential loop phase margin, both speeds | 60 deg | 81.3 deg (ss_cold, FAST = 1) | 86.1 deg | extracted core with the bias block, stability, opened at the core's pins in both hold configurations and auto-zero |
-| pm_cm: common-mode loop phase margin, both speeds | 60 deg | 87.8 deg (ff_cold, FAST = 0) | 87.9 deg | the same |
+| pm_diff: differential loop phase margin, both speeds | 60 deg | 81.5 deg (ss_cold, FAST = 1) | 85.8 deg | extracted core with the bias block, stability, opened at the core's pins in both hold configurations and auto-zero |
+| pm_cm: common-mode loop phase margin, both speeds | 60 deg | 87.2 deg (ff_cold, FAST = 0) | 87.4 deg | the same |
 | startup: reference current 2 us after a supply ramp or enable | 95 to 105% | 100.0% | 100.0% | schematic bias, startup |
 | power_fast, power_slow: supply power at mid-scale | 300 and 75 uW | 274.0 and 44.0 uW | the same | extracted, power, tt |
-| wake: enable to the first code within the corner's limit, worst EN phase | 5 us | 4.59 us (ss_cold) | 4.38 us | extracted, wake; the first conversion's transfer error 0.095 to 0.270 LSB |
+| wake: enable to the first code within the corner's limit, worst EN phase | 5 us | 4.59 us (ss_cold) | 4.38 us | extracted, wake; the first conversion's transfer error 0.183 to 0.502 LSB |
 | ramp_conv: code error after a 10 us supply ramp with EN high | 1 LSB | 0 LSB | 0 LSB | extracted, ramp, tt and ss_cold |
-| inl_model: INL over a full ramp | 1 LSB | 0.098 LSB (ss_cold) | not run | model, model_ramp, ss_hot (0.050 LSB) and ss_cold |
+| inl_model: INL over a full ramp | 1 LSB | 0.098 LSB (ss_cold), DNL 0.063 LSB | not run | model, model_ramp, ss_hot (0.043 LSB) and ss_cold |
 | model_agree: model codes against transistor codes | 1 LSB | 1 LSB (ss_cold at -0.1506 V, ff_cold at three inputs below -0.29 V), 0 LSB at tt and ss_hot | 0 LSB | model and extracted, conv_fast |
 | model_fine: model's transfer estimate against the transistors' | 0.1 LSB | 0.094 LSB (ss_cold) | 0.068 LSB | model and extracted, conv_fast; 0.021 ss_hot, 0.044 ff_cold |
 | sequencer_bench, sequencer_reset | 0 and 0 | 0 failures in 2,098 codes, 0 unknown outputs | | Icarus, sequencer |
@@ -67,7 +69,7 @@ alternate between the ends of the range, so that a memory from one conversion to
 | flow_setup_fast, flow_hold_fast | 0 ns | 4.356 and 0.205 ns | | the same |
 | flow_violations | 0 | 0 | | the same |
 | noise (stretch): input-referred noise | 0.35 LSB | 0.176 LSB (ss_hot) | 0.152 LSB | estimate from .noise, extracted OTA |
-| powerdown (stretch): supply current with EN low | 50 nA | 12.4 nA | 12.4 nA | extracted, powerdown, tt |
+| powerdown (stretch): VDD current with EN low | 50 nA | 12.4 nA | 12.4 nA | extracted, powerdown, tt |
 | core_area (stretch): drawn core | none | 53,634 um2 (OTA 14,577, each array 9,052) | | LVS of signoff/core.toml |
 | core_gain: OTA open-loop gain at +/-0.6 V output, in a hold | 71 dB | 83.1 dB (ss_cold) | 89.4 dB | extracted core, signoff/core.toml; 84.4 dB ss_hot, 90.2 dB ff_cold |
 | sum_cross: each summing node's coupling to its own output less that to the opposite one | 0.03 fF | 0.000 fF | | extracted core, coupling bench of signoff/core.toml |
@@ -194,7 +196,7 @@ schematic.
 | VINP, VINN | analog in | common mode VCM, +/-0.6 V differential full scale |
 | VREFP, VREFN, VCM | analog in | 1.2 V, 0.6 V and 0.9 V from the chip's reference buffer |
 | CLK | in | 2 MHz (FAST = 1) or 250 kHz (FAST = 0), 50% duty cycle |
-| EN | in | 1 converts, 0 is power-down; asynchronous |
+| EN | in | 1 converts, 0 powers down all that runs on VDD (the threshold ladder stays on); asynchronous |
 | FAST | in | speed select, changed only while EN = 0 |
 | CODE[9:0] | out | offset binary, registered at the start of phase 11 |
 | VALID | out | high for one clock period after each new CODE |
@@ -206,8 +208,9 @@ d_cosim, Icarus Verilog, Python 3 with numpy, scipy and pytest, KLayout's Python
 with `$PYTHON_EXE`, or `python3` when that is not set), and OpenROAD with the kit's stock flow scripts in
 `$FLOW_HOME` and Yosys for the sequencer's flow. `signoff` judges every row of the
 specification over the corners; only a run whose last line is SIGNOFF PASS is signed off. A row that is not met
-or not built is listed in `signoff/pending` with its reason, and the run then ends SIGNOFF OPEN; the list holds model_fine, whose ss_cold figure is 0.119 LSB against 0.1. Install the Python packages with `python3 -m pip install numpy scipy pytest` (and matplotlib for the
-plots).
+or not built is listed in `signoff/pending` with its reason, and the run then ends SIGNOFF OPEN; the list holds
+sum_total and the three aims of the redrawn core (residue_drawn, residue_mismatch_drawn, conv_fast_fine_drawn).
+Install the Python packages with `python3 -m pip install numpy scipy pytest` (and matplotlib for the plots).
 
 Convert the 16 fast inputs at typical and print each input with its code and its transfer estimate (the input
 that the loop's decisions and its last residue stand for):

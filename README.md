@@ -131,14 +131,18 @@ The picture is made by `make layout-png` from `build/gds/core.gds`, and the data
 ### Simulation cost
 
 The aim is about 150 CPU-minutes of ngspice for a whole `signoff run` on an idle machine, with no run over 10, so
-that `.ci/run` on a 2-core machine finishes within 100 minutes of CI's 120. Three runs of `.ci/run` on a clean
-clone with nothing else running measure it:
+that `.ci/run` on a 2-core machine finishes within 100 minutes of CI's 120. On the redrawn core it does not
+(signoff/pending, ci:two_core_minutes). These runs of `.ci/run` on a clean clone measure it:
 
+- the run of commit 9d80dc3 (the circuits, benches and layout of 205e4dd) held to two cores (`taskset -c 0,1 bash
+  .ci/run`, empty HOME) with nothing else running: it exited 0 in **127.8 minutes**, `signoff/core.toml` took 1.7
+  of them; the ngspice runs add up to 236 CPU-minutes, against the 150 aimed at, and the longest run is 552 s.
+  conv_fast took 5,129 CPU-seconds, residue 3,313 and conv_slow 2,006, 1.8 to 2.3 times what the same benches took
+  on the core drawn before (the run of f3f5dcb below); wake 842, stability 588, model_ramp 612 and its fault 497,
+  ramp, power and powerdown 973, core_gain 143;
 - the run of commit 205e4dd, held to six cores (`taskset -c 2-7 bash .ci/run`, empty HOME) while a 2-core run of
   commit 2fa4514 shared the machine: `.ci/run` exited 0 in 43.6 minutes, `signoff/adc.toml` took 41.8 minutes and
-  `signoff/core.toml` 1.5; the ngspice runs add up to 206 CPU-minutes under that load. The 2-core run of the
-  redrawn core did not finish within the session, so the 2-core budget is not measured again on it;
-
+  `signoff/core.toml` 1.5; the ngspice runs add up to 206 CPU-minutes under that load;
 - the CI run of commit 68a09e8 on all eight cores: `signoff run signoff/adc.toml` took 23.4 minutes of wall time
   and the whole `.ci/run` 25.0; the ngspice runs add up to 144 CPU-minutes, and every child process to 154;
 - the run of commit f3f5dcb held to two cores (`taskset -c 0,1 bash .ci/run`, with an empty HOME): the whole

@@ -993,6 +993,15 @@ On the redrawn core
 
 Every shortcut stays within the 0.05 LSB and 0.005% a phase allowed, so all are kept.
 
+Budget missed on the redrawn core (open)
+  The clean-clone run of `.ci/run` of commit 9d80dc3, held to two cores with nothing else running, took 127.8
+  minutes and 236 CPU-minutes of ngspice, against 100 minutes and 150 CPU-minutes (extracted core; the README's
+  Simulation cost gives each bench). The time steps are not the cause: conv_slow at tt took 18,028 points, against
+  18,442 on the core drawn before, and conv_fast's second run 15,634. Each point costs about twice as much: 26 ms
+  in conv_slow at tt, against about 12 ms in the 2-core run of f3f5dcb (859 s for four corners), although the extracted core still holds about 3,300 capacitors. What
+  makes a point dearer in the new netlist is not found yet, and there is no fix; the miss stands in signoff/pending
+  as ci:two_core_minutes.
+
 Transfer error at the slow speed
   conv_slow's transfer error at tt is not a line in the input: -0.072 LSB at -0.598 V, -0.222 LSB at -0.301 V and
   -0.128 LSB at +0.598 V. It is set by phase 1, the hold of the input sample, which reads -0.19 to -0.56 mV of

@@ -244,7 +244,8 @@ the first and last code transitions. The hold of the input sample, which carries
 extracted core, has a ratio and offset of its own in the model. On the 16 DC inputs at 333 kS/s the model's
 transfer estimate lies within 0.068 LSB of the transistors' at tt, ss_hot and ff_cold, and within 0.094 LSB at
 ss_cold, where the comparators' decisions in the loop near +/-Vref/4 differ from the trip points that the model
-takes from its block run; an ideal model would differ by the transistors' whole transfer error, 0.33 to 0.61 LSB.
+takes from its block run; an ideal model would differ by the transistors' whole transfer error, 0.33 to 0.61 LSB
+(model against the extracted core, conv_fast in the run of commit 205e4dd).
 The plot is from the CI run of commit fe609a6, before the input hold had terms of its own.
 
 .. image:: inl_dnl.png
@@ -266,7 +267,8 @@ Wake-up
 -------
 
 EN high starts the bias, whose RDY releases the sequencer through its synchroniser. The first correct code comes
-4.59 us after EN at worst (ss_cold), counted at the worst phase of EN against CLK.
+4.59 us after EN at worst (ss_cold), counted at the worst phase of EN against CLK (extracted core, wake bench in the
+run of commit 205e4dd).
 
 .. image:: wake_ss_cold.png
 
@@ -284,7 +286,7 @@ Power
    * - Analog blocks and phase generator
      - 274.0 uW
      - 44.0 uW
-     - extracted, power bench, tt, mid-scale input
+     - extracted, power bench in the run of commit 205e4dd, tt, mid-scale input
    * - Sequencer
      - 15.4 uW
      - about 1.9 uW
@@ -292,7 +294,7 @@ Power
    * - VDD current with EN low
      - 12.4 nA
      -
-     - extracted, powerdown bench, tt
+     - extracted, powerdown bench in the run of commit 205e4dd, tt
    * - Reference current from VREFP
      - 6.09 uA
      -
